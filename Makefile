@@ -1,0 +1,56 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bootsw topsw carray bpdrv c1drv bias preamp latch
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
+
+.PHONY: all netlists cosim convert test unit signoff clean
+
+all: netlists cosim convert
+
+netlists: $(NETLISTS)
+
+# xschem needs its folder under HOME, and an undo buffer in memory when runs overlap
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem -N $*.spice $<
+	@test -s $@
+
+# COSIMULATED LOGIC
+# vlnggen names the library after its first .v argument, so a .v file includes the sources.
+# The port order of the library must be in, out_a, out_b, as the benches wire them.
+cosim: build/cosim/sar_cosim.so
+
+build/cosim/sar_cosim.so: $(RTL)
+	@mkdir -p build/cosim
+	printf '`include "sar_ctrl.sv"\n`include "sar_cosim.sv"\n' > build/cosim/sar_cosim.v
+	rm -rf build/cosim/sar_cosim_obj_dir
+	cd build/cosim && ngspice vlnggen -- -I$(CURDIR)/rtl --top-module sar_cosim sar_cosim.v > vlnggen.log 2>&1 \
+		|| { tail -20 vlnggen.log; exit 1; }
+	grep -q 'VL_DATA([^,]*,in,2,0)' build/cosim/sar_cosim_obj_dir/inputs.h
+	test "$$(grep -o 'out_[ab],[0-9]*,0' build/cosim/sar_cosim_obj_dir/outputs.h | tr '\n' ' ')" = "out_a,26,0 out_b,20,0 "
+	@test -s $@
+
+# TYPICAL CONVERSION
+convert: netlists cosim
+	signoff sim signoff/apusar.toml convert --corner tt
+	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
+		build/signoff/apusar.sim.convert/spec/convert/tt/codes.txt
+
+# TESTS
+test: unit signoff
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: netlists cosim
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who worked concrete cases through it
+by hand. A second review of the plan added case S1. Each finding below has its failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With smpt and smpb high straight out of reset, the boost capacitor is empty, the switch
+       never turns on and the first code is hundreds of LSB off.
+     - blocks
+     - Reset holds smpt, smpb and den low, so the boost capacitor charges from VDD. The first
+       conversion starts at c0 after at least one reset cycle.
+     - ``convert`` starts from reset and counts the first conversion (row ``conversion_typ``).
+   * - R2
+     - The C1 driver's VCM gate, on whenever up = dn = 0, fights input segment 0 while tracking and
+       samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
+     - costs a row
+     - The VCM gate in ``c1drv`` is on only with en high.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant.
+   * - R3
+     - The ripple reaches the sample through the boost capacitor, which settled DC steps never
+       show. Near Nyquist it modulates the tracking lag.
+     - costs a row
+     - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
+       supply term.
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner). The planted fault on the boost
+       capacitor is not built yet.
+   * - R4
+     - Slow process at 1.7 V and 85 C is the weakest NMOS drive, and no corner reaches it.
+     - costs a row
+     - Drivers, bootsw and topsw are sized at that crossing too.
+     - The crossing runs of each block bench outside CI (listed as pending until recorded).
+   * - R5
+     - At c0 the bottom plates jump from the last code's state to the new input and push the top
+       plates by up to 0.95 V, which topsw must remove before smpt falls.
+     - costs a row
+     - (R_topsw + R_bootsw + 50 ohm) x C_side <= 29 ns at ss, 1.7 V, both temperatures.
+     - ``convert`` converts -0.95 FS right after +0.95 FS.
+   * - R6
+     - The MSB step moves about 64 Cu V of charge through each reference, and an NMOS decap from
+       VREFN to VSS is depleted at 0.4 V.
+     - minor
+     - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants.
+   * - R7
+     - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
+       past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
+     - minor
+     - Damped VDD decap. The stress budget is |Vgs|, |Vgd| and |Vds| <= 1.95 V in steady state.
+     - ``convert`` prints ``vdd_peak_v`` in the ripple run. Bench ``bootsw`` prints the peak Vgd at
+       the start of tracking and the steady-state stress.
+   * - R8
+     - The SNDR budget overstated mismatch and distortion, and its stretch note would have asked
+       for 300 uA of preamp.
+     - minor
+     - Budget restated; the preamp stays near 50 uA.
+     - Rows ``sndr`` and ``power`` (the model is not built yet).
+   * - R9
+     - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
+       on-resistance spread cannot close.
+     - minor
+     - The spread budget is replaced by a sampler SFDR target of 72 dB at the slow and fast corners.
+     - Row ``sampler_sfdr`` and the crossing runs.
+   * - R10
+     - Model loads and serial long decks miss the 30-minute aim of CI.
+     - minor
+     - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
+     - CI's own time, recorded in the README.
+   * - S1
+     - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
+       on a 76.9 ns grid and never land just before the last three compares. A transient that
+       moves the last decisions would pass the ripple row.
+     - costs a row
+     - Bench ``ripplephase`` repeats the conversions with start phases that put a supply edge
+       4 ns before the rising edge of c12, c13 and c14.
+     - Project row ``ripple_phase`` (1 LSB at every corner).

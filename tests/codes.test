@@ -1,0 +1,69 @@
+package require tcltest
+namespace import ::tcltest::*
+
+source [file join [file dirname [info script]] .. scripts codes.tcl]
+set cases [file join [file dirname [info script]] cases]
+
+# KNOWN ANSWERS
+test codes-error-1 {worst code error of the quiet run, either sign} -body {
+    codes::code_error [codes::read_table $cases/codes_typical.txt] quiet
+} -result 2
+
+test codes-shift-1 {worst shift over every disturbed run} -body {
+    set table [codes::read_table $cases/codes_typical.txt]
+    codes::worst_shift $table quiet [codes::disturbed_runs $table]
+} -result 3
+
+test codes-shift-2 {the worst is found in either order of the runs} -body {
+    set table [codes::read_table $cases/codes_typical.txt]
+    list [codes::worst_shift $table quiet {ripple phase1}] \
+        [codes::worst_shift $table quiet {phase1 ripple}]
+} -result {3 3}
+
+test codes-error-2 {a code below its ideal counts as much as one above} -body {
+    set low [dict create quiet [dict create 0 {100 97} 1 {200 201}]]
+    set high [dict create quiet [dict create 0 {100 101} 1 {200 197}]]
+    list [codes::code_error $low quiet] [codes::code_error $high quiet]
+} -result {3 3}
+
+# BAD INPUT
+test codes-bad-1 {a missing table fails} -body {
+    codes::read_table $cases/codes_absent.txt
+} -returnCodes error -match glob -result {no code table*}
+
+test codes-bad-2 {a garbled code fails} -body {
+    codes::read_table $cases/codes_garbled.txt
+} -returnCodes error -match glob -result {*not an integer}
+
+test codes-bad-3 {a disturbed run that lost a conversion fails} -body {
+    set table [codes::read_table $cases/codes_short_run.txt]
+    codes::worst_shift $table quiet [codes::disturbed_runs $table]
+} -returnCodes error -match glob -result {*does not hold the conversions*}
+
+test codes-bad-4 {a code past 1023 fails} -body {
+    codes::read_table $cases/codes_range.txt
+} -returnCodes error -match glob -result {*out of range}
+
+test codes-bad-5 {a table with no disturbed run fails} -body {
+    set table [dict create quiet [dict create 0 {100 100}]]
+    codes::worst_shift $table quiet [codes::disturbed_runs $table]
+} -returnCodes error -result {no disturbed run}
+
+
+test codes-main-1 {the ripplephase figure, as printed} -body {
+    set folder [makeDirectory codes_run]
+    file copy -force $cases/codes_typical.txt [file join $folder codes.txt]
+    codes::main ripplephase $folder
+} -output "shift_lsb = 3\n"
+
+test codes-main-2 {a quiet run short of its conversions fails} -body {
+    set folder [makeDirectory codes_run]
+    file copy -force $cases/codes_typical.txt [file join $folder codes.txt]
+    codes::main convert $folder
+} -returnCodes error -result {run quiet holds 4 conversions, not 8}
+
+test codes-main-3 {an unknown bench fails} -body {
+    codes::main sampler [makeDirectory codes_run]
+} -returnCodes error -result {unknown bench sampler}
+
+cleanupTests
