@@ -3,32 +3,22 @@ CDAC settling and hold leakage
 .include benches/fixture.spice
 .include spice/cdac.spice
 .include spice/wires_cdac.spice
+.include spice/decoupling.spice
 
 * SUPPLY AND REFERENCES
 xsupply vdd vss fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
-* Stand-ins for the macro's own decoupling, which is placed at the top level. Every rail
-* needs some damped capacitance to vss, or its package inductance rings against a few
-* femtofarads and the time step collapses.
-cdecref vrefp vrefn 150p
-cdecp vrefp vrefp_r 20p
-rdecp vrefp_r vss 20
-cdecn vrefn vrefn_r 20p
-rdecn vrefn_r vss 20
-cdeccm vcm vcm_r 50p
-rdeccm vcm_r vss 15
-cdecdd vdd vdd_r 1n
-rdecdd vdd_r vss 4
+xdecap vdd vss vrefp vrefn vcm decoupling
 
 * CONTROLS
 * The hold state is applied from the start. C9 decides 1 at 20 ns, C1 moves down at
 * 220 ns and the drivers tri-state at 420 ns.
 .param tc9=20n tc1=220n toff=420n
 vden den_v 0 pwl(0 {vdd} {toff} {vdd} {toff+10p} 0)
-vpa9 pa9_v 0 pwl(0 0 {tc9} 0 {tc9+10p} {vdd})
-vnb9 nb9_v 0 pwl(0 {vdd} {tc9} {vdd} {tc9+10p} 0)
+vpa9 pa9_v 0 pwl(0 {vdd} {tc9} {vdd} {tc9+10p} 0)
+vnb9 nb9_v 0 pwl(0 0 {tc9} 0 {tc9+10p} {vdd})
 vp1d p1d_v 0 pwl(0 0 {tc1} 0 {tc1+10p} {vdd})
 aden [den_v pa9_v nb9_v p1d_v] [den_d pa9_d nb9_d p1d_d] fixture_adc
 adac [den_d pa9_d nb9_d p1d_d] [den pa9 nb9 p1d] fixture_dac
@@ -38,10 +28,10 @@ xcdac vtp vtn
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + den
-+ pa9 vss vss vss vss vss vss vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd
++ pa9 vdd vdd vdd vdd vdd vdd vdd
 + vss vss vss vss vss vss vss vss
-+ nb9 vdd vdd vdd vdd vdd vdd vdd
++ vdd vdd vdd vdd vdd vdd vdd vdd
++ nb9 vss vss vss vss vss vss vss
 + vss p1d vrefp vrefn vcm vdd vss cdac
 xwires vtp vtn
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0

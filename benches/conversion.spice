@@ -29,8 +29,6 @@ vinn_source inn_source 0 pwl(
 + {tstart+6*tconv} {vneg(code5)} {tstart+6*tconv+2n} {vneg(code6)}
 + {tstart+7*tconv} {vneg(code6)} {tstart+7*tconv+2n} {vneg(code7)})
 
-* KLU is quicker on this size of circuit; the noise benches keep the default solver.
-.option klu
 .tran 1n {tstart+8*tconv+10n}
 
 .control

@@ -15,6 +15,12 @@
 .csparam lsb={lsb}
 .csparam vrefp_level={vrefp_level} vrefn_level={vrefn_level} vcm_level={vcm_level}
 
+* SOLVER
+* KLU is quicker on this size of circuit (the noise benches keep the default solver). The
+* trapezoidal rule hit a time step of 1e-21 s at a falling clock edge of the fifth quiet
+* conversion, and Gear integration passes it.
+.option klu method=gear
+
 * BOARD
 xinp inp_source vinp fixture_input
 xinn inn_source vinn fixture_input

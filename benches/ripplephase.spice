@@ -10,7 +10,6 @@ apusar conversion under 100 mVpp supply ripple with an edge just before each of 
 vinp_source inp_source 0 {vpos(input_code)}
 vinn_source inn_source 0 {vneg(input_code)}
 
-.option klu
 .tran 1n {tstart+tconv+10n}
 
 .control

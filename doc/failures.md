@@ -19,7 +19,39 @@ marked otherwise.
 - **Preamp bench read 122 uA.** The operating point left the load latch's SR latch metastable and
   drawing crowbar current. The load latch in that bench now has its own supply.
 
+## CDAC and drivers
+
+- **No size parameter on bpdrv.** xschem wrote no parameter on the cell's `.subckt` line, and the
+  junction-area expressions broke when W was an expression. The first cut repeated a small
+  driver in parallel on the upper groups instead (48 cells, 768 transistors).
+- **Time step collapsed in the CDAC bench.** Each reference had only femtofarads to vss behind
+  its 2 nH package. Damped capacitance from each rail to the substrate side fixed it, and the
+  macro's own decoupling now has such paths (VREFP to VSS through an NMOS, VREFN to VDD through a
+  PMOS, because an NMOS at 0.4 V is depleted).
+- **Trapezoidal integration stalled on the tri-stated plates** after den fell in the CDAC bench,
+  and `.ic` on the floating top plates stalled the first step. That bench uses Gear integration.
+- **Top plates moved unequally (0.275 V against 0.107 V) in the CDAC bench.** nb9 was wired into
+  the nb8 slot of the bench. The port order was corrected.
+
 ## Integration
 
-- **Whole-ADC transient at 5,000 accepted points a microsecond.** Every driver and latch edge rang
-  the package inductance against lightly damped on-chip capacitance. FIXME
+- **Logic outputs scrambled in d_cosim.** ngspice's Verilator shim tests each output bit with
+  a 32-bit int shift, so bits above 31 of a 48-bit vector read as garbage. The wrapper now has two
+  output vectors of 27 and 21 bits, and make checks their order in the generated header.
+- **Whole-ADC transient at about 5,000 accepted points and 85 s for 0.4 us.** Two causes. Every
+  driver and latch edge rang the 2 nH package pins against lightly damped on-chip capacitance,
+  and the repeated drivers made up 768 of about 1,000 transistors. Every decoupling bank now has a
+  small plain part and a large part behind a poly resistor near 1.4 sqrt(L/C), and bpdrv became
+  one stacked tri-state cell of 10 transistors a group, sized for the 128-unit groups. Three
+  conversions then took 194 s (tt, schematic). Gear integration, a pad capacitance and KLU were
+  tried too. Only KLU helped (about 25 %), and it is kept for the conversion benches alone because
+  it breaks .noise.
+- **Codes read as out of interval.** `meas tran code find v(code)` created a vector named code,
+  which the next measure took for the node. The measure result is now named code_read.
+- **Damped banks alone on the references tripled the Newton iterations.** With nothing but a
+  resistor between the pin and the bank, the rail node had almost no capacitance of its own. Each
+  rail keeps a small plain bank beside the damped one.
+- **Time step of 1e-21 s at 5.907 us of the quiet conversion run (tt).** The trapezoidal rule
+  failed at the falling clock edge of the fifth conversion, reported at the bootstrapped switch's
+  input buffer. The same six conversions passed with Gear integration and with a 1 Tohm shunt on
+  every node. The conversion benches use Gear integration.
