@@ -32,6 +32,8 @@ vinn_source inn_source 0 pwl(
 .tran 1n {tstart+8*tconv+10n}
 
 .control
+* XSPICE bridges would otherwise cut the truncation tolerance to 1.
+set xtrtol=7
 save v(vdd) v(vss) v(vrefp) v(vrefn) v(vinp) v(xadc.bpp0) v(code)
 + v.xsupply.vdc#branch v.xvrefp.vsrc#branch v.xvrefn.vsrc#branch v.xvcm.vsrc#branch
 let tstop = tstart + 8*tconv

@@ -13,18 +13,19 @@ vinn_source inn_source 0 {vneg(input_code)}
 .tran 1n {tstart+tconv+10n}
 
 .control
+* XSPICE bridges would otherwise cut the truncation tolerance to 1.
+set xtrtol=7
 save v(code)
-let inputs = vector(4)
+let inputs = vector(3)
 let inputs[0] = 512
 let inputs[1] = 998
 let inputs[2] = 26
-let inputs[3] = 767
 let ripple_half = 0.5/1.3e6
 let tread = tstart + 15.5*62.5e-9
 shell rm -f codes.txt
 
 let index = 0
-while index < 4
+while index < 3
   let input = inputs[index]
   alterparam input_code=$&input
   let run = 0

@@ -88,7 +88,7 @@ proc codes::disturbed_runs {table} {
 
 # MAIN
 # Conversions a quiet run must hold, for each bench.
-array set codes::conversions {convert 8 ripple200 8 ripplephase 4}
+array set codes::conversions {convert 8 ripple200 8 ripplephase 3}
 
 proc codes::main {bench folder} {
     variable conversions

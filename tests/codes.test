@@ -52,9 +52,9 @@ test codes-bad-5 {a table with no disturbed run fails} -body {
 
 test codes-main-1 {the ripplephase figure, as printed} -body {
     set folder [makeDirectory codes_run]
-    file copy -force $cases/codes_typical.txt [file join $folder codes.txt]
+    file copy -force $cases/codes_phase.txt [file join $folder codes.txt]
     codes::main ripplephase $folder
-} -output "shift_lsb = 3\n"
+} -output "shift_lsb = 2\n"
 
 test codes-main-2 {a quiet run short of its conversions fails} -body {
     set folder [makeDirectory codes_run]

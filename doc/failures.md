@@ -45,7 +45,9 @@ marked otherwise.
   one stacked tri-state cell of 10 transistors a group, sized for the 128-unit groups. Three
   conversions then took 194 s (tt, schematic). Gear integration, a pad capacitance and KLU were
   tried too. Only KLU helped (about 25 %), and it is kept for the conversion benches alone because
-  it breaks .noise.
+  it breaks .noise. The largest gain came last: ngspice cuts the truncation tolerance to 1 when
+  XSPICE bridges are present, and `set xtrtol=7` restores the usual value. Three conversions then
+  took 70 s with the same codes.
 - **Codes read as out of interval.** `meas tran code find v(code)` created a vector named code,
   which the next measure took for the node. The measure result is now named code_read.
 - **Damped banks alone on the references tripled the Newton iterations.** With nothing but a
@@ -55,3 +57,17 @@ marked otherwise.
   failed at the falling clock edge of the fifth conversion, reported at the bootstrapped switch's
   input buffer. The same six conversions passed with Gear integration and with a 1 Tohm shunt on
   every node. The conversion benches use Gear integration.
+
+## Front end
+
+- **Transmission-gate topsw lost about 3 % of the sample under ripple.** With 6 um gates at
+  1.8 V, 100 mVpp of ripple moved the sample by 12 mV (0.4522 V quiet, 0.4405 V with ripple). At
+  mid-rail the gates have so little overdrive that their resistance (about 1.3 kohm) follows VDD,
+  and the tracking current through it left 8 to 14 mV on the top plates at the sampling instant.
+  topsw is now a boosted NMOS switch (115 to 151 ohm at ss), and the quiet-to-ripple difference
+  fell to 0.07 mV. Its channel charge lands on both top plates alike, so it is common mode.
+- **Sampler runs at about 50 s a simulated microsecond.** The bridges forced the truncation
+  tolerance to 1, the tolerances were tight, and the drivers' ground bounce forced small steps.
+  The deck sets xtrtol=7 and reltol=1e-3, which moved the samples by 7 uV.
+- **A sampler measure failed.** ngspice's `meas` does not take `v(vtp)-v(vtn)`, so the difference
+  is built with `let` first.
