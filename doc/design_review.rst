@@ -44,7 +44,9 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - At c0 the bottom plates jump from the last code's state to the new input and push the top
        plates by up to 0.95 V, which topsw must remove before smpt falls.
      - costs a row
-     - (R_topsw + R_bootsw + 50 ohm) x C_side <= 29 ns at ss, 1.7 V, both temperatures.
+     - (R_topsw + R_bootsw + 50 ohm) x C_side <= 29 ns at ss, 1.7 V, both temperatures. topsw
+       became a boosted NMOS switch (115 ohm at ss_cold, 151 ohm at ss 85 C), which gives 1.3 to
+       1.4 ns.
      - ``convert`` converts -0.95 FS right after +0.95 FS.
    * - R6
      - The MSB step moves about 64 Cu V of charge through each reference, and an NMOS decap from
@@ -58,7 +60,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - minor
      - Damped VDD decap. The stress budget is |Vgs|, |Vgd| and |Vds| <= 1.95 V in steady state.
      - ``convert`` prints ``vdd_peak_v`` in the ripple run. Bench ``bootsw`` prints the peak Vgd at
-       the start of tracking and the steady-state stress.
+       the start of tracking and the stress. At ff_hot it reads 1.959 V, the on-chip supply with its
+       ringing across a plain inverter, so the budget is still open.
    * - R8
      - The SNDR budget overstated mismatch and distortion, and its stretch note would have asked
        for 300 uA of preamp.
