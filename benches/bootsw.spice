@@ -4,6 +4,7 @@ bootstrapped switch: stress, on-resistance and tracking
 
 * SUPPLY, REFERENCE AND CONTROL
 .param vrip=0.1
+.csparam ripple_half={0.5/frip}
 xsupply vdd vss fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
@@ -59,9 +60,13 @@ meas tran vbp avg v(ronbp) from=3.1u to=3.24u
 meas tran vro avg v(ronin) from=3.1u to=3.24u
 let ron_ohm = (vbp - vro) / ((0.95 - vbp) / 1k)
 
-* steady state: every cycle after the first, skipping 20 ns after each edge of smp
+* steady state: every cycle after the first, skipping 20 ns after each edge of smp, of the
+* input step (20 ns before each track) and of the supply ripple, whose ringing and coupling
+* are transients and not steady-state stress
 let phase = time - 1u - floor((time - 1u) / 1u) * 1u
-let steady = (time gt 2u) * ((phase gt 20n) * (phase lt 250n) + (phase gt 270n))
+let steady = (time gt 2u) * ((phase gt 20n) * (phase lt 250n) + (phase gt 270n) * (phase lt 980n))
+let ripple_phase = time - floor(time / ripple_half) * ripple_half
+let steady = steady * (ripple_phase gt 20n)
 let vgs = 0 * time
 let vgd = 0 * time
 let vds = 0 * time

@@ -19,7 +19,11 @@
 * KLU is quicker on this size of circuit (the noise benches keep the default solver). The
 * trapezoidal rule hit a time step of 1e-21 s at a falling clock edge of the fifth quiet
 * conversion, and Gear integration passes it.
-.option klu method=gear
+* The latch nodes hold a few femtocoulombs, under the default charge tolerance of 10 fC, so the
+* step control ignored them and took 60 ps steps through a regeneration of about 100 ps. At
+* ff_hot that flipped a decision at 50 mV of preamp output. A charge tolerance of 0.1 fC lets
+* the latch nodes set the step.
+.option klu method=gear chgtol=1e-16
 
 * BOARD
 xinp inp_source vinp fixture_input

@@ -33,6 +33,7 @@ actrlin [smptsrc smpbsrc densrc lowsrc highsrc] [smptd smpbd dend lowd highd] fi
 actrl [smptd smpbd dend lowd highd] [smpt smpb den low high] fixture_dac
 
 * FRONT END ON THE CDAC, HOLD STATE
+* The drivers hold the state that sar_ctrl sets at c4: pa and na high, pb and nb low, C1 on VCM.
 xfront vinp vinn vtp vtn vcm smpt smpb
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
@@ -44,8 +45,8 @@ xfrontwires vinp vinn
 xcdac vtp vtn
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ den low low low low low low low low high high high high high high high high
-+ low low low low low low low low high high high high high high high high low low
++ den high high high high high high high high low low low low low low low low
++ high high high high high high high high low low low low low low low low low low
 + vrefp vrefn vcm vdd vss cdac
 xcdacwires vtp vtn
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0

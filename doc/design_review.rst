@@ -60,8 +60,10 @@ severity, the fix or the reason for none, and the test or run that covers it.
      - minor
      - Damped VDD decap. The stress budget is |Vgs|, |Vgd| and |Vds| <= 1.95 V in steady state.
      - ``convert`` prints ``vdd_peak_v`` in the ripple run. Bench ``bootsw`` prints the peak Vgd at
-       the start of tracking and the stress. At ff_hot it reads 1.959 V, the on-chip supply with its
-       ringing across a plain inverter, so the budget is still open.
+       the start of tracking and the steady-state stress, which skips 20 ns after each edge of
+       smp, of the input step and of the ripple. At ff_hot (schematic, ``signoff sim``) it reads
+       1.95004 V, the on-chip supply itself at 1.9 V plus 50 mV of ripple across a plain
+       inverter, so the budget stands open by 40 uV; the peak Vgd as tracking starts is 2.016 V.
    * - R8
      - The SNDR budget overstated mismatch and distortion, and its stretch note would have asked
        for 300 uA of preamp.
@@ -85,5 +87,8 @@ severity, the fix or the reason for none, and the test or run that covers it.
        moves the last decisions would pass the ripple row.
      - costs a row
      - Bench ``ripplephase`` repeats the conversions with start phases that put a supply edge
-       4 ns before the rising edge of c12, c13 and c14.
+       4 ns before the rising edge of c12, c13 and c14. It found a real failure: with the
+       reference pair decoupled to VSS on one side and VDD on the other, an edge before c12 rang
+       VREFP - VREFN by +-4 mV and moved the code by 3 LSB at tt. The pair now has no path to a
+       supply rail.
      - Project row ``ripple_phase`` (1 LSB at every corner).

@@ -14,12 +14,11 @@ xrref vrefp vrefd sky130_fd_pr__res_generic_po w=13.4 l=2
 xref1 vrefn vrefd vrefn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58
 xref2 vrefn vrefd vrefn vss sky130_fd_pr__nfet_01v8 w=1000 l=10 nf=100 ad=145 as=147.9 pd=1029 ps=1049.58
 
-* Each rail also needs a damped path to the substrate side, or the pair's common mode rings
-* on its two package pins. VREFN reaches VDD through a PMOS, because an NMOS at 0.4 V is depleted.
-xrrefp vrefp vrefpd sky130_fd_pr__res_generic_po w=9.6 l=2
-xrefp1 vss vrefpd vss vss sky130_fd_pr__nfet_01v8 w=500 l=10 nf=50 ad=72.5 as=74.82 pd=514.5 ps=535.08
-xrrefn vrefn vrefnd sky130_fd_pr__res_generic_po w=9.6 l=2
-xrefn1 vdd vrefnd vdd vdd sky130_fd_pr__pfet_01v8 w=500 l=10 nf=50 ad=72.5 as=74.82 pd=514.5 ps=535.08
+* The pair has no capacitance of its own to a supply rail. Paths from VREFP to VSS and from VREFN
+* to VDD turned every supply edge into a differential reference ring of +-4 mV for about 5 ns,
+* which moved a compare right after the edge by 2 to 3 LSB near full scale. The pair's common
+* mode rests on the junctions of the bank above and on the array, and a common-mode step moves
+* both top plates alike.
 
 * COMMON MODE
 xcm0 vss vcm vss vss sky130_fd_pr__nfet_01v8 w=100 l=10 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48

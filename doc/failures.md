@@ -58,6 +58,22 @@ marked otherwise.
   input buffer. The same six conversions passed with Gear integration and with a 1 Tohm shunt on
   every node. The conversion benches use Gear integration.
 
+- **A supply edge 4 ns before c12 moved the code by 2 to 3 LSB near full scale** (bench
+  `ripplephase`, tt, schematic: 998 read as 995 and 26 as 28, against 998 and 26 quiet). The
+  reference pair had damped capacitance to two different rails, VREFP to VSS and VREFN to VDD.
+  A supply edge moves VDD and VSS apart, so it rang VREFP - VREFN by +-4 mV for about 5 ns, and
+  a compare in that window sees a gain error of 0.4 %, 2 LSB at full scale. The convert bench
+  never showed it, because its ripple edges never fall just before the last compares. Both paths
+  were removed. The same cases then read 998 and 26 with a ring of -0.9 to +1.4 mV, and a run of
+  the convert bench at tt still read a reference error of 0.045 LSB at the compare instants.
+  Equal 10 pF MIM paths from both rails to VSS, tried as well, rang as little but cost area.
+- **A decision flipped at 50 mV of preamp output at ff_hot** (convert, quiet run, 998 read as
+  995). The step control took 60 ps steps through a latch regeneration of about 100 ps, and the
+  integration flipped it. The latch nodes hold a few femtocoulombs, under ngspice's default
+  charge tolerance of 10 fC, so their errors never set the step. The conversion benches set
+  `chgtol=1e-16`, which doubles the points and decides the same compare right. The comparator
+  bench, with its 20 ps steps, decided every input right at ff_hot.
+
 ## Front end
 
 - **Transmission-gate topsw lost about 3 % of the sample under ripple.** With 6 um gates at
