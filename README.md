@@ -21,11 +21,44 @@ trim.
 
 ## Results
 
-Every figure is from ngspice on the schematic with estimated wire loads (no block is drawn yet),
-at the corner named. The model, the drawn front end and the logic flow are not built yet, so their
-rows stand open in `signoff/pending`.
+Every figure below is schematic: ngspice on the transistor netlists with estimated wire loads (no
+block is drawn yet), from the run of `signoff run signoff/apusar.toml` in a whole CI run of
+`.ci/run` on a clean clone (its `build/signoff/apusar/report.json` and the benches' logs). Corners:
+tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R
+and C. A dash is a corner that the row does not name. The model, the drawn front end and the logic
+flow are not built yet, so their rows stand open in `signoff/pending`.
 
-RESULTS_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | 1 | - | - |
+| conversion | worst code error, eight stepped inputs | <= 2 LSB | 1 | 1 | 1 |
+| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | 0 | 0 | 0 |
+| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | 0 | 0 | 0 |
+| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | 1 | 1 | 0 |
+| power | mean power from supply and reference pins | <= 400 uW | 106.6 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | 113.9 | 108.4 | 113.2 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | 84.6 | 79.7 | 87.8 |
+| comparator_decision | decision time at 0.98 mV | <= 8 ns | - | 0.81 | - |
+| dnl, inl, missing_codes, sndr, model_agreement | model | see the specification | not built yet | | |
+| logic_bench, logic_reset, logic slacks, logic_route | logic | see the specification | not built yet | | |
+
+The same runs print, beside the rows (convert bench, quiet run unless named):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| worst reference error at the compare instants, LSB | 0.045 | 0.050 | 0.042 |
+| `bp<0>` against VINP as smpt falls, LSB | 0.003 | 0.041 | 0.037 |
+| power at the corner, uW | 106.6 | 87.6 | 138.1 |
+| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.863 | 1.763 | 1.963 |
+| peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.815 | 2.018 |
+
+The eight inputs are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code centres, the
+first from reset and -0.95 FS right after +0.95 FS. At every corner they read 513, 998 (999 at
+ff_hot), 26 (25 at ff_hot), 767, 256, 641, 133 and 885, quiet and under ripple alike.
+
+That CI run took 1938 s (32 minutes) for `make test` on this machine's 8 cores. signoff runs the
+twelve bench corners side by side: each conversion bench takes 13 to 14 minutes at a corner and the
+sampler 18 minutes, so the run is about two of them back to back.
 
 ## Building and testing
 

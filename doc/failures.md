@@ -25,9 +25,11 @@ marked otherwise.
   junction-area expressions broke when W was an expression. The first cut repeated a small
   driver in parallel on the upper groups instead (48 cells, 768 transistors).
 - **Time step collapsed in the CDAC bench.** Each reference had only femtofarads to vss behind
-  its 2 nH package. Damped capacitance from each rail to the substrate side fixed it, and the
-  macro's own decoupling now has such paths (VREFP to VSS through an NMOS, VREFN to VDD through a
-  PMOS, because an NMOS at 0.4 V is depleted).
+  its 2 nH package. Damped capacitance from each rail to the substrate side fixed it (VREFP to VSS
+  through an NMOS, VREFN to VDD through a PMOS, because an NMOS at 0.4 V is depleted). Those
+  paths were later removed, because a supply edge rang the reference pair through them (see
+  Integration). The bench now runs on the junctions of the reference bank, with the same figures
+  at tt (0.003 LSB of C9 error at 25 ns).
 - **Trapezoidal integration stalled on the tri-stated plates** after den fell in the CDAC bench,
   and `.ic` on the floating top plates stalled the first step. That bench uses Gear integration.
 - **Top plates moved unequally (0.275 V against 0.107 V) in the CDAC bench.** nb9 was wired into
@@ -59,20 +61,23 @@ marked otherwise.
   every node. The conversion benches use Gear integration.
 
 - **A supply edge 4 ns before c12 moved the code by 2 to 3 LSB near full scale** (bench
-  `ripplephase`, tt, schematic: 998 read as 995 and 26 as 28, against 998 and 26 quiet). The
-  reference pair had damped capacitance to two different rails, VREFP to VSS and VREFN to VDD.
-  A supply edge moves VDD and VSS apart, so it rang VREFP - VREFN by +-4 mV for about 5 ns, and
-  a compare in that window sees a gain error of 0.4 %, 2 LSB at full scale. The convert bench
-  never showed it, because its ripple edges never fall just before the last compares. Both paths
-  were removed. The same cases then read 998 and 26 with a ring of -0.9 to +1.4 mV, and a run of
-  the convert bench at tt still read a reference error of 0.045 LSB at the compare instants.
-  Equal 10 pF MIM paths from both rails to VSS, tried as well, rang as little but cost area.
-- **A decision flipped at 50 mV of preamp output at ff_hot** (convert, quiet run, 998 read as
-  995). The step control took 60 ps steps through a latch regeneration of about 100 ps, and the
-  integration flipped it. The latch nodes hold a few femtocoulombs, under ngspice's default
-  charge tolerance of 10 fC, so their errors never set the step. The conversion benches set
-  `chgtol=1e-16`, which doubles the points and decides the same compare right. The comparator
-  bench, with its 20 ps steps, decided every input right at ff_hot.
+  `ripplephase`, tt, schematic, in the whole CI run before the fix: 998 read as 995 and 26 as 28,
+  against 998 and 26 quiet). The reference pair had damped capacitance to two different rails,
+  VREFP to VSS and VREFN to VDD. A supply edge moves VDD and VSS apart, so it rang VREFP - VREFN
+  by +-4 mV for about 5 ns, and a compare in that window sees a gain error of 0.4 %, 2 LSB at full
+  scale. The convert bench never showed it, because its ripple edges never fall just before the
+  last compares. Both paths were removed. The same cases, run alone from the same deck at tt, then
+  read 998 and 26 with a ring of -0.9 to +1.4 mV, and the next whole CI run read a reference error
+  of 0.045 LSB at the compare instants at tt and a worst ripple_phase shift of 1 LSB. Equal 10 pF
+  MIM paths from both rails to VSS, tried as well, rang as little but cost area.
+- **A decision flipped at 50 mV of preamp output at ff_hot** (convert, quiet run, schematic, in
+  the whole CI run before the fix: 998 read as 995). The step control took 60 ps steps through a
+  latch regeneration of about 100 ps, and the integration flipped it. The latch nodes hold a few
+  femtocoulombs, under ngspice's default charge tolerance of 10 fC, so their errors never set the
+  step. The conversion benches set `chgtol=1e-16`, which doubles the points and decides the same
+  compare right. The comparator bench, with its 20 ps steps, decided every input right at ff_hot.
+  The same tolerance removed the +-2 LSB errors of the quiet run at ss_cold (640 read as 642, 133
+  as 131): in the next whole CI run every corner read within 1 LSB.
 
 ## Front end
 
