@@ -56,10 +56,11 @@ The eight inputs are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their cod
 first from reset and -0.95 FS right after +0.95 FS. At every corner they read 513, 998 (999 at
 ff_hot), 26 (25 at ff_hot), 767, 256, 641, 133 and 885, quiet and under ripple alike.
 
-Two whole CI runs of the same circuits gave the same figures. `make test` took 1938 s and 2311 s
-(32 and 39 minutes) on this machine's 8 cores, over the specification's aim of 30 minutes. signoff
-runs the twelve bench corners side by side, eight at a time: each conversion bench takes 13 to 17
-minutes at a corner and the sampler 18 to 23 minutes, so the run is about two of them back to back.
+Three whole CI runs of the same circuits gave the same figures. `make test` took 1938 s, 2311 s
+and 3086 s (32, 39 and 51 minutes) on this machine's 8 cores, over the specification's aim of 30
+minutes; the same benches ran slower or faster from one run to the next. signoff runs the twelve
+bench corners side by side, eight at a time: each conversion bench takes 13 to 25 minutes at a
+corner and the sampler 18 to 30 minutes, so the run is about two of them back to back.
 
 ## Building and testing
 
