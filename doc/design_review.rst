@@ -87,10 +87,10 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - Model loads and serial long decks miss the 30-minute aim of CI.
      - minor
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
-     - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in the last
-       three whole runs, over the aim. The charge tolerance that the latch needs in the conversion
-       benches doubled their time, to 13 to 25 minutes a corner; the model benches are not built
-       yet. Still open.
+     - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
+       whole runs of this circuit, over the aim. The charge tolerance that the latch needs in the
+       conversion benches doubled their time, to 13 to 25 minutes a corner; the model benches are
+       not built yet. Still open.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
