@@ -64,7 +64,8 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
      - minor
-     - Damped VDD decap. The stress budget is 1.95 V on the magnitude of Vgs, Vgd and Vds in steady state.
+     - Damped VDD decap. The stress budget is 1.95 V on the magnitude of Vgs, Vgd and Vds in
+       steady state.
      - ``convert`` prints ``vdd_peak_v`` in the ripple run: 1.963 V at ff_hot in the last whole CI
        run, 13 mV over the 1.95 V of the supply with ripple. Bench ``bootsw`` prints the peak Vgd at
        the start of tracking and the steady-state stress, which skips 20 ns after each edge of

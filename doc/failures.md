@@ -29,7 +29,7 @@ marked otherwise.
   through an NMOS, VREFN to VDD through a PMOS, because an NMOS at 0.4 V is depleted). Those
   paths were later removed, because a supply edge rang the reference pair through them (see
   Integration). The bench now runs on the junctions of the reference bank, with the same figures
-  at tt (0.003 LSB of C9 error at 25 ns).
+  at tt (0.003 LSB of C9 error at 25 ns, schematic, `signoff sim` of bench cdac).
 - **Trapezoidal integration stalled on the tri-stated plates** after den fell in the CDAC bench,
   and `.ic` on the floating top plates stalled the first step. That bench uses Gear integration.
 - **Top plates moved unequally (0.275 V against 0.107 V) in the CDAC bench.** nb9 was wired into
