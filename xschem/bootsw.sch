@@ -48,10 +48,13 @@ C {devices/lab_pin.sym} 120 -530 0 0 {name=l36 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 120 -500 0 0 {name=l37 sig_type=std_logic lab=vdd}
 T {smpx (hold) leads on the rising edge of smp, so the gate and cb are released before the kick.} -100 -430 0 0 0.25 0.25 {}
 T {Boost capacitor and its charge path} 400 -720 0 0 0.25 0.25 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=CB model=cap_mim_m3_1 W=24 L=24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -600 0 0 {name=CBA model=cap_mim_m3_1 W=24 L=12 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -550 0 0 {name=l38b sig_type=std_logic lab=ct}
+C {devices/lab_pin.sym} 400 -490 0 0 {name=l39b sig_type=std_logic lab=cb}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=CBB model=cap_mim_m3_1 W=24 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l38 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l39 sig_type=std_logic lab=cb}
-T {24 x 24 um, about 1.3 pF. The gate rises 0.94 VDD above vin, or 0.92 VDD once 30 fF of gate route is added.} 430 -610 0 0 0.2 0.2 {}
+T {Two halves of 24 x 12 um, about 1.3 pF, placed P N N P with the other side. The gate rises 0.94 VDD above vin, or 0.92 VDD once 30 fF of gate route is added.} 430 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MCT L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l40 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l41 sig_type=std_logic lab=g}
@@ -104,7 +107,7 @@ C {devices/lab_pin.sym} 720 20 0 0 {name=l72 sig_type=std_logic lab=goff}
 C {devices/lab_pin.sym} 680 50 0 0 {name=l73 sig_type=std_logic lab=smpx}
 C {devices/lab_pin.sym} 720 80 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 50 0 0 {name=l75 sig_type=std_logic lab=vss}
-T {Switch segments, W in proportion to the group down to the PDK minimum of 0.42 um. All 17 in parallel are 33 ohm at tt, 0.9 V.} 1200 -720 0 0 0.25 0.25 {}
+T {Switch segments, W in proportion to the group down to 0.84 um. Every segment has two fingers or more, so the layout can split it about the centre line.} 1200 -720 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -600 0 0 {name=MS16 L=0.15 W=8 nf=4 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -630 0 0 {name=l76 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 -600 0 0 {name=l77 sig_type=std_logic lab=g}
@@ -153,57 +156,57 @@ C {devices/lab_pin.sym} 1180 170 0 0 {name=l105 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l106 sig_type=std_logic lab=bp9}
 C {devices/lab_pin.sym} 1220 170 0 0 {name=l107 sig_type=std_logic lab=vss}
 T {16 units} 1240 160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MS8 L=0.15 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 280 0 0 {name=MS8 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 250 0 0 {name=l108 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 280 0 0 {name=l109 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 310 0 0 {name=l110 sig_type=std_logic lab=bp8}
 C {devices/lab_pin.sym} 1220 280 0 0 {name=l111 sig_type=std_logic lab=vss}
-T {8 units} 1240 270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MS7 L=0.15 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units, at 0.84 um a time constant 1.7 x shorter than the rest} 1240 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -600 0 0 {name=MS7 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -630 0 0 {name=l112 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -600 0 0 {name=l113 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -570 0 0 {name=l114 sig_type=std_logic lab=bp7}
 C {devices/lab_pin.sym} 1620 -600 0 0 {name=l115 sig_type=std_logic lab=vss}
-T {8 units} 1640 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -490 0 0 {name=MS6 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {8 units, at 0.84 um a time constant 1.7 x shorter than the rest} 1640 -610 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -490 0 0 {name=MS6 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -520 0 0 {name=l116 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -490 0 0 {name=l117 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -460 0 0 {name=l118 sig_type=std_logic lab=bp6}
 C {devices/lab_pin.sym} 1620 -490 0 0 {name=l119 sig_type=std_logic lab=vss}
-T {4 units at the minimum width, so its time constant is 1.7 x shorter than the rest} 1640 -500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=MS5 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units, at 0.84 um a time constant 3.4 x shorter than the rest} 1640 -500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -380 0 0 {name=MS5 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -410 0 0 {name=l120 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -380 0 0 {name=l121 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -350 0 0 {name=l122 sig_type=std_logic lab=bp5}
 C {devices/lab_pin.sym} 1620 -380 0 0 {name=l123 sig_type=std_logic lab=vss}
-T {4 units at the minimum width, so its time constant is 1.7 x shorter than the rest} 1640 -390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -270 0 0 {name=MS4 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 units, at 0.84 um a time constant 3.4 x shorter than the rest} 1640 -390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -270 0 0 {name=MS4 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -300 0 0 {name=l124 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -270 0 0 {name=l125 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -240 0 0 {name=l126 sig_type=std_logic lab=bp4}
 C {devices/lab_pin.sym} 1620 -270 0 0 {name=l127 sig_type=std_logic lab=vss}
-T {2 units at the minimum width, so its time constant is 3.4 x shorter than the rest} 1640 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -160 0 0 {name=MS3 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 units, at 0.84 um a time constant 6.7 x shorter than the rest} 1640 -280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -160 0 0 {name=MS3 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -190 0 0 {name=l128 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -160 0 0 {name=l129 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -130 0 0 {name=l130 sig_type=std_logic lab=bp3}
 C {devices/lab_pin.sym} 1620 -160 0 0 {name=l131 sig_type=std_logic lab=vss}
-T {2 units at the minimum width, so its time constant is 3.4 x shorter than the rest} 1640 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=MS2 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2 units, at 0.84 um a time constant 6.7 x shorter than the rest} 1640 -170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 -50 0 0 {name=MS2 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -80 0 0 {name=l132 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 -50 0 0 {name=l133 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 -20 0 0 {name=l134 sig_type=std_logic lab=bp2}
 C {devices/lab_pin.sym} 1620 -50 0 0 {name=l135 sig_type=std_logic lab=vss}
-T {1 unit at the minimum width, so its time constant is 6.7 x shorter than the rest} 1640 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=MS1 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit, at 0.84 um a time constant 13 x shorter than the rest} 1640 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 60 0 0 {name=MS1 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l136 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 60 0 0 {name=l137 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 90 0 0 {name=l138 sig_type=std_logic lab=bp1}
 C {devices/lab_pin.sym} 1620 60 0 0 {name=l139 sig_type=std_logic lab=vss}
-T {1 unit at the minimum width, so its time constant is 6.7 x shorter than the rest} 1640 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 170 0 0 {name=MS0 L=0.15 W=0.42 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {1 unit, at 0.84 um a time constant 13 x shorter than the rest} 1640 50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 170 0 0 {name=MS0 L=0.15 W=0.84 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 140 0 0 {name=l140 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1580 170 0 0 {name=l141 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1620 200 0 0 {name=l142 sig_type=std_logic lab=bp0}
 C {devices/lab_pin.sym} 1620 170 0 0 {name=l143 sig_type=std_logic lab=vss}
-T {2 units at the minimum width, so its time constant is 3.4 x shorter than the rest} 1640 160 0 0 0.2 0.2 {}
+T {2 units, at 0.84 um a time constant 6.7 x shorter than the rest} 1640 160 0 0 0.2 0.2 {}
