@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert test unit signoff clean
+.PHONY: all netlists cosim convert layout layout-png test unit signoff clean
 
 all: netlists cosim convert
 
@@ -40,13 +40,33 @@ convert: netlists cosim
 	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
 		build/signoff/apusar.sim.convert/spec/convert/tt/codes.txt
 
+# LAYOUT
+# Magic goes on after an error in a script, so the GDS is removed first and checked after.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl < /dev/null > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
+
+layout-png: build/layout/frontend.png
+
+build/layout/frontend.png: build/layout/frontend.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS)
+	@test -s $@
+
 # TESTS
 test: unit signoff
 
 unit:
 	tclsh tests/all.tcl
 
-signoff: netlists cosim
+signoff: netlists cosim layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -132,25 +132,25 @@ C {devices/lab_pin.sym} 1180 -270 0 0 {name=l89 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 -240 0 0 {name=l90 sig_type=std_logic lab=bp13}
 C {devices/lab_pin.sym} 1220 -270 0 0 {name=l91 sig_type=std_logic lab=vss}
 T {64 units} 1240 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=MS12 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -160 0 0 {name=MS12 L=0.15 W=2 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -190 0 0 {name=l92 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 -160 0 0 {name=l93 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 -130 0 0 {name=l94 sig_type=std_logic lab=bp12}
 C {devices/lab_pin.sym} 1220 -160 0 0 {name=l95 sig_type=std_logic lab=vss}
 T {32 units} 1240 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=MS11 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -50 0 0 {name=MS11 L=0.15 W=2 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -80 0 0 {name=l96 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 -50 0 0 {name=l97 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 -20 0 0 {name=l98 sig_type=std_logic lab=bp11}
 C {devices/lab_pin.sym} 1220 -50 0 0 {name=l99 sig_type=std_logic lab=vss}
 T {32 units} 1240 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=MS10 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 60 0 0 {name=MS10 L=0.15 W=1 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l100 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 60 0 0 {name=l101 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 90 0 0 {name=l102 sig_type=std_logic lab=bp10}
 C {devices/lab_pin.sym} 1220 60 0 0 {name=l103 sig_type=std_logic lab=vss}
 T {16 units} 1240 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 170 0 0 {name=MS9 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 170 0 0 {name=MS9 L=0.15 W=1 nf=2 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 140 0 0 {name=l104 sig_type=std_logic lab=vin}
 C {devices/lab_pin.sym} 1180 170 0 0 {name=l105 sig_type=std_logic lab=g}
 C {devices/lab_pin.sym} 1220 200 0 0 {name=l106 sig_type=std_logic lab=bp9}
