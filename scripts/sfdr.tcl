@@ -51,18 +51,22 @@ proc sfdr::sfdr_db {values} {
     return [expr {20 * log10($carrier / $spur)}]
 }
 
+# One record a run: quiet prints sfdr_db, ripple prints sfdr_ripple_db.
 proc sfdr::main {argv} {
-    if {[llength $argv] > 0} {
-        set folder [lindex $argv 0]
+    set names {quiet sfdr_db ripple sfdr_ripple_db}
+    set record [lindex $argv 0]
+    if {![dict exists $names $record]} {
+        error "record must be quiet or ripple, not '$record'"
+    }
+    if {[llength $argv] > 1} {
+        set folder [lindex $argv 1]
     } elseif {[info exists ::env(SIGNOFF_DIR)]} {
         set folder $::env(SIGNOFF_DIR)
     } else {
         error "no run folder: set SIGNOFF_DIR or give it as an argument"
     }
-    set quiet [sfdr_db [read_samples [file join $folder sampler_quiet.txt]]]
-    set ripple [sfdr_db [read_samples [file join $folder sampler_ripple.txt]]]
-    puts [format "sfdr_db = %.2f" $quiet]
-    puts [format "sfdr_ripple_db = %.2f" $ripple]
+    set value [sfdr_db [read_samples [file join $folder sampler_$record.txt]]]
+    puts [format "%s = %.2f" [dict get $names $record] $value]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
