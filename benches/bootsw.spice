@@ -3,8 +3,9 @@ bootstrapped switch: stress, on-resistance and tracking
 .include spice/decoupling.spice
 
 * SUPPLY, REFERENCE AND CONTROL
-.param vrip=0.1
+.param vrip=0.1 tlead=20n
 .csparam ripple_half={0.5/frip}
+.csparam tlead={tlead}
 xsupply vdd vss fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
@@ -16,8 +17,8 @@ asmpin [smpsrc] [smpd] fixture_adc
 asmp [smpd] [smp] fixture_dac
 
 * SWITCH UNDER TEST
-* The input steps by 1 V 20 ns before each track, so the plates start 1 V away from vin.
-vstep step 0 pulse(0.4 1.4 {2u-20n} 2n 2n {1u-2n} 2u)
+* The input steps by 1 V tlead before each track, so the plates start 1 V away from vin.
+vstep step 0 pulse(0.4 1.4 {2u-tlead} 2n 2n {1u-2n} 2u)
 xinput step vin fixture_input
 xdut vin smp bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vdd vss bootsw
 xload vcm bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 carray
@@ -64,7 +65,7 @@ let ron_ohm = (vbp - vro) / ((0.95 - vbp) / 1k)
 * input step (20 ns before each track) and of the supply ripple, whose ringing and coupling
 * are transients and not steady-state stress
 let phase = time - 1u - floor((time - 1u) / 1u) * 1u
-let steady = (time gt 2u) * ((phase gt 20n) * (phase lt 250n) + (phase gt 270n) * (phase lt 980n))
+let steady = (time gt 2u) * ((phase gt 20n) * (phase lt 250n) + (phase gt 270n) * (phase lt 1u - tlead))
 let ripple_phase = time - floor(time / ripple_half) * ripple_half
 let steady = steady * (ripple_phase gt 20n)
 let vgs = 0 * time
