@@ -70,13 +70,13 @@ set numdgt=10
 * vtp - vtn at 310 ns into each conversion, once the drivers have settled the hold state,
 * one value a line in the run folder.
 run
-echo "# vtp - vtn (V), one sample a conversion" > sampler_$record.txt
+echo "# vtp - vtn (V), one sample a conversion" > sampler_{$record}.txt
 let vdiff = v(vtp) - v(vtn)
 let k = 0
 while k < 64
   let tk = 1.31u + k * 1u
   meas tran vd find vdiff at=$&tk
-  echo "$&vd" >> sampler_$record.txt
+  echo "$&vd" >> sampler_{$record}.txt
   let k = k + 1
 end
 .endc
