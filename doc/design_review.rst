@@ -37,8 +37,10 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
      - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 84.6, 79.7 and 87.8 dB at tt,
-       ss_cold and ff_hot in the last whole CI run. The planted fault on the boost capacitor is not
-       built yet.
+       ss_cold and ff_hot in the last whole CI run. The planted fault that cuts the boost
+       capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
+       the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
+       it fails at every corner.
    * - R4
      - Slow process at 1.7 V and 85 C is the weakest NMOS drive, and no corner reaches it.
      - costs a row

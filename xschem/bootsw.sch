@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 400 -490 0 0 {name=l39b sig_type=std_logic lab=cb}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 -520 0 0 {name=CBB model=cap_mim_m3_1 W=24 L=12 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -630 0 0 {name=l38 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 400 -570 0 0 {name=l39 sig_type=std_logic lab=cb}
-T {Two halves of 24 x 12 um, about 1.3 pF, placed P N N P with the other side. The gate rises 0.94 VDD above vin, or 0.92 VDD once 30 fF of gate route is added.} 430 -610 0 0 0.2 0.2 {}
+T {Two halves of 24 x 12 um, about 1.3 pF, placed P N N P with the other side. The gate rises 0.94 VDD above vin on the schematic and 0.86 to 0.89 VDD on the extracted front end, whose boosted gate carries 50 to 62 fF of route (boost bench, three corners).} 430 -610 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -600 0 0 {name=MCT L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l40 sig_type=std_logic lab=ct}
 C {devices/lab_pin.sym} 680 -600 0 0 {name=l41 sig_type=std_logic lab=g}

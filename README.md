@@ -21,12 +21,13 @@ trim.
 
 ## Results
 
-Every figure below is schematic: ngspice on the transistor netlists with estimated wire loads (no
-block is drawn yet), from the run of `signoff run signoff/apusar.toml` in a whole CI run of
-`.ci/run` on a clean clone (its `build/signoff/apusar/report.json` and the benches' logs). Corners:
-tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R
-and C. A dash is a corner that the row does not name. The model, the drawn front end and the logic
-flow are not built yet, so their rows stand open in `signoff/pending`.
+Every figure in the first two tables is schematic: ngspice on the transistor netlists with
+estimated wire loads, from the run of `signoff run signoff/apusar.toml` in a whole CI run of
+`.ci/run` on a clean clone made before the front end was drawn (its
+`build/signoff/apusar/report.json` and the benches' logs). Corners: tt is 1.8 V, 27 C; ss_cold is
+1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a corner that
+the row does not name. The model and the logic flow are not built yet, so their rows stand open
+in `signoff/pending`. The drawn front end has its own section below.
 
 | row | figure | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -62,14 +63,63 @@ minutes; the same benches ran slower or faster from one run to the next. signoff
 bench corners side by side, eight at a time: each conversion bench takes 13 to 25 minutes at a
 corner and the sampler 18 to 30 minutes, so the run is about two of them back to back.
 
+## Drawn front end
+
+The sampling front end (both bootstrapped switches with their boost capacitors, and topsw with its
+own) is drawn by `layout/frontend.tcl` from the kit's Magic device generators, in common centroid
+about one vertical centre line:
+
+- The 17 segment pairs of P and N sit side by side in one row, in mirrored order with the largest
+  in the middle. Every finger is its own single-finger device, and each segment has half of its
+  fingers on each side of the line. A dummy closes each end of the row.
+- The boost capacitor halves are placed P N N P, with topsw's capacitor between the two N halves.
+  topsw's two switches are mirrored about the same line.
+- Every bottom-plate strap runs the full width of the switch row, so both straps of a P/N pair
+  are equally long. vtp and vtn leave topsw on the track next to its row, beside a vss track and
+  two bands of the cell away from the straps, so no top-plate net runs beside or across a strap.
+- The ports and both boosted gates (`xbootp_g`, `xbootn_g`) are labelled on metal 2 in the top
+  cell.
+
+![Front-end layout, metal and devices](doc/frontend_layout.png)
+
+`signoff/frontend.toml` signs the cell off on its own: DRC, LVS, capacitance-only extraction and
+one row, `boost_ratio`, the boosted gate above the input as smpt falls over the on-chip supply
+(worst of both sides, each sampled at +0.95 FS and -0.95 FS, on the schematic arrays). Two planted
+faults must be caught at every corner: `boost_quarter` cuts both boost capacitor halves to a
+quarter in the schematic and the layout script alike, and `strap_swap` exchanges the P straps of
+segments 10 and 11. The figures below are from one `signoff run signoff/frontend.toml` on this
+machine, extracted.
+
+| check or row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic | no error | 0 errors | | |
+| LVS | match | 80 devices and 43 ports match | | |
+| area | | 13089 um2 (193.7 x 67.6 um) | | |
+| wiring capacitance | | 1096 fF | | |
+| boost_ratio | >= 0.8 | 0.874 | 0.885 | 0.860 |
+| boost_ratio, fault `boost_quarter` | fails | 0.632 | 0.657 | 0.602 |
+| LVS, fault `strap_swap` | fails | xbootp XMS10 and XMS11 differ in W | | |
+
+The same bench reads 0.938 at tt on the schematic. The drawn routes put 50 to 62 fF on each
+boosted gate, which costs the difference. Run once at the crossings, it read 0.885 at ss, 1.7 V,
+85 C and 0.854 at ff, 1.7 V, 85 C. The whole run took about one CPU minute.
+
+The macro's configuration now simulates the extracted front end in every bench that instantiates
+it. On it, `signoff sim signoff/apusar.toml sampler --corner tt` read an SFDR of 110.99 dB, and
+`sampler_ripple` read 81.48 dB with 100 mVpp of ripple (113.9 and 84.6 dB on the schematic in
+the last whole CI run). The benches took 13 and 10 minutes.
+
 ## Building and testing
 
 `make` netlists the xschem cells, builds the SAR logic with Verilator for ngspice's d_cosim, and
-runs the typical conversion, printing the eight codes. `make test` runs the unit tests of the
-measurement scripts (tcltest) and then `signoff run` on each configuration in `signoff/`.
+runs the typical conversion, printing the eight codes. `make layout` draws the front end with
+Magic into `build/layout/frontend.gds`, and `make layout-png` renders it with KLayout. `make test`
+runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
+`signoff run` on each configuration in `signoff/`.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
-ngspice 45, xschem, Verilator, Tcl with tcllib, make and the sky130A PDK under `$PDK_ROOT`.
+ngspice 45, xschem, Verilator, Magic, Tcl with tcllib, make and the sky130A PDK under
+`$PDK_ROOT`. KLayout is needed only for the picture.
 `.ci/run` installs what Debian provides and checks for the rest. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which CI prints.
@@ -79,10 +129,11 @@ is listed in `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: bootsw, topsw, carray, bpdrv, c1drv, bias, preamp, latch |
+| `layout/` | the Magic script that draws the front end |
 | `spice/` | levels above: frontend, cdac, comparator, decoupling, apusar, and the wire estimates |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `benches/` | ngspice testbenches and the shared board fixture |
-| `scripts/` | measurement code (code errors, SFDR) |
-| `tests/` | tcltest cases for the measurement code |
-| `signoff/` | the configuration, the locked limits and the open items |
-| `doc/` | design review table and design failures |
+| `scripts/` | measurement code (code errors, SFDR, CDAC weights) and the layout picture |
+| `tests/` | tcltest cases for the measurement code, and the planted faults |
+| `signoff/` | the configurations of the macro and the front end, the locked limits and the open items |
+| `doc/` | design review table, design failures and the front-end layout picture |
