@@ -168,9 +168,9 @@ proc shapes {rects} {
 }
 
 # TRANSISTOR CELLS
-# Every finger is its own single-finger device with its gate contact on top, so that the
-# fingers of a segment can sit on both sides of the centre line and every terminal leaves
-# the device on its own metal 1 strip.
+# The generator puts the gate contacts of a multi-finger device alternately on top and at
+# the bottom, so every finger is drawn as its own single-finger device with its contact on
+# top. Each terminal then leaves on its own metal 1 strip.
 set device_cells [dict create]
 proc transistor {type width guard} {
     global device_cells
@@ -217,7 +217,7 @@ proc add_pin {channel net x} {
     dict lappend pins $channel [list $net $x]
 }
 
-# x of a cell feature after placement at x0, mirrored or not
+# placed x of a cell feature
 proc fx {x0 mirrored x} { return [expr {$mirrored ? $x0 - $x : $x0 + $x}] }
 
 # cells packed from left to right starting at x
@@ -317,7 +317,7 @@ proc expand {devices prefix ports mirrored} {
     return $entries
 }
 
-# widths first, so that the halves can be placed symmetrically
+# row widths
 proc row_width {entries gap} {
     set x 0
     foreach entry $entries {
