@@ -107,7 +107,8 @@ boosted gate, which costs the difference. Run once at the crossings, it read 0.8
 The macro's configuration now simulates the extracted front end in every bench that instantiates
 it. On it, `signoff sim signoff/apusar.toml sampler --corner tt` read an SFDR of 110.99 dB, and
 `sampler_ripple` read 81.48 dB with 100 mVpp of ripple (113.9 and 84.6 dB on the schematic in
-the last whole CI run). The benches took 13 and 10 minutes.
+the last whole CI run). The benches took 13 and 10 minutes. `convert` at tt on the extracted
+front end read all eight codes exactly, quiet and under ripple, with 107.9 uW, in 18 minutes.
 
 ## Building and testing
 
