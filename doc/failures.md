@@ -32,6 +32,15 @@ marked otherwise.
   at tt (0.003 LSB of C9 error at 25 ns, schematic, `signoff sim` of bench cdac).
 - **Trapezoidal integration stalled on the tri-stated plates** after den fell in the CDAC bench,
   and `.ic` on the floating top plates stalled the first step. That bench uses Gear integration.
+- **Code 512 read 513 and 640 read 641 at every corner.** The wire estimate put 0.5 fF from each
+  top plate to each of the 17 bottom-plate nets, so every step carried 1 fF more than its units,
+  whatever its weight, and the 256-LSB step came out short of the lower steps plus 1 LSB. The
+  `cdacweights` bench, run on that estimate, reads a step error of 0.35 LSB and an implied DNL of
+  0.68 LSB at tt (schematic, `signoff sim` of bench cdacweights). The estimate now follows the
+  routing rule: crossings are shielded to vss, and what coupling remains (0.05 fF a unit) scales
+  with its group. The same bench then reads 0.001 LSB, and `convert` at tt reads all eight codes
+  exactly, 512 and 640 included, quiet and under ripple (schematic, `signoff sim` of bench
+  convert at tt, with the front-end segments at two fingers).
 - **Top plates moved unequally (0.275 V against 0.107 V) in the CDAC bench.** nb9 was wired into
   the nb8 slot of the bench. The port order was corrected.
 
@@ -92,3 +101,5 @@ marked otherwise.
   The deck sets xtrtol=7 and reltol=1e-3, which moved the samples by 7 uV.
 - **A sampler measure failed.** ngspice's `meas` does not take `v(vtp)-v(vtn)`, so the difference
   is built with `let` first.
+- **Sampler ripple bench wrote no samples.** nutmeg read `sampler_$record.txt` as the variable
+  `record.txt`. The name is braced, `sampler_{$record}.txt`.
