@@ -103,3 +103,25 @@ marked otherwise.
   is built with `let` first.
 - **Sampler ripple bench wrote no samples.** nutmeg read `sampler_$record.txt` as the variable
   `record.txt`. The name is braced, `sampler_{$record}.txt`.
+
+## Front-end layout
+
+- **MIM spacing errors (capm.2b_a, capm.11).** The landing on each boost capacitor's top plate sat
+  1 um from its bottom plate. It now sits 2 um away, with the routing channel 3 um below the plate.
+- **Gate contacts on alternating sides.** The kit's generator puts the gate contacts of a device
+  with two or more fingers top and bottom in turn, which the one-sided gate strap could not reach.
+  Every finger is drawn as its own single-finger device, and LVS merges them.
+- **20.5 fF between the two boosted gates** from adjacent full-width tracks. A vss track between
+  them and a 1.5 um pitch bring it to 12 fF, which remains and is common to both sides.
+- **vtp picked up 1.04 fF from the P boosted gate, against 0.12 fF on vtn.** The columns that joined
+  the gate tracks sat near the centre, under the top-plate route. Each column now drops among its
+  own net's pins, and vtp and vtn take fixed tracks beside vss.
+- **Boosted gate drive 0.874 of VDD extracted, against 0.938 on the schematic** (bench `boost`,
+  tt, `signoff run signoff/frontend.toml`). The boost capacitor was sized for 30 fF of gate route;
+  the drawn route is 50 to 62 fF a gate, plus about 25 fF from the capacitor's top plate to ground.
+  The design was left as it is: the row's limit of 0.8 keeps 0.06 of margin to the worst corner
+  and 0.2 to the planted fault.
+- **Boost bench measures failed.** `meas ... find v(vdd, vss)` is refused, `min()` takes two
+  arguments, and `$side.g` is not expanded in a node name. The deck builds each difference with
+  `let` and braces the variable.
+
