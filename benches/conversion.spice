@@ -1,6 +1,7 @@
 * STEPPED CONVERSIONS
-* Shared by the convert and ripple200 benches, which set ripple_amplitude. Eight inputs at
-* code centres, a quiet run, then the same conversions under supply ripple.
+* Shared by the convert, ripple200 and convert_quiet benches, which set ripple_amplitude. Eight
+* inputs at code centres, a quiet run, then the same conversions under supply ripple. An
+* amplitude of zero leaves out the ripple run.
 
 .include benches/conversion_setup.spice
 
@@ -48,8 +49,9 @@ let codes[6] = code6
 let codes[7] = code7
 shell rm -f codes.txt
 
+let runs = 1 + (ripple_amplitude gt 0)
 let run = 0
-while run < 2
+while run < runs
   if run = 0
     set runname = quiet
     alterparam vrip=0

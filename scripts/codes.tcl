@@ -88,7 +88,7 @@ proc codes::disturbed_runs {table} {
 
 # MAIN
 # Conversions a quiet run must hold, for each bench.
-array set codes::conversions {convert 8 ripple200 8 ripplephase 3}
+array set codes::conversions {convert 8 ripple200 8 ripplephase 3 convert_quiet 8}
 
 proc codes::main {bench folder} {
     variable conversions
@@ -103,6 +103,13 @@ proc codes::main {bench folder} {
     if {$held != $conversions($bench)} {
         error "run quiet holds $held conversions, not $conversions($bench)"
     }
+    if {$bench eq "convert_quiet"} {
+        if {[llength [disturbed_runs $table]] > 0} {
+            error "bench convert_quiet holds a disturbed run"
+        }
+        puts "code_err_lsb = [code_error $table quiet]"
+        return
+    }
     set shift [worst_shift $table quiet [disturbed_runs $table]]
     if {$bench eq "convert"} {
         puts "code_err_lsb = [code_error $table quiet]"
@@ -114,7 +121,7 @@ proc codes::main {bench folder} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh codes.tcl convert|ripple200|ripplephase"
+        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh codes.tcl convert|ripple200|ripplephase|convert_quiet"
         exit 2
     }
     if {[catch {codes::main [lindex $::argv 0] $::env(SIGNOFF_DIR)} message]} {

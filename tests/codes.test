@@ -66,4 +66,21 @@ test codes-main-3 {an unknown bench fails} -body {
     codes::main sampler [makeDirectory codes_run]
 } -returnCodes error -result {unknown bench sampler}
 
+test codes-main-4 {the convert_quiet figure alone, a code below its ideal the worst} -body {
+    set folder [makeDirectory codes_run]
+    file copy -force $cases/codes_quiet.txt [file join $folder codes.txt]
+    codes::main convert_quiet $folder
+} -output "code_err_lsb = 2\n"
+
+test codes-main-5 {convert_quiet with a disturbed run fails} -body {
+    set folder [makeDirectory codes_run]
+    set handle [open $cases/codes_quiet.txt r]
+    set text [read $handle]
+    close $handle
+    set handle [open [file join $folder codes.txt] w]
+    puts -nonewline $handle "${text}ripple 0 512 513\n"
+    close $handle
+    codes::main convert_quiet $folder
+} -returnCodes error -result {bench convert_quiet holds a disturbed run}
+
 cleanupTests
