@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert layout layout-png test unit signoff clean
+.PHONY: all netlists cosim convert layout layout-png test unit signoff crossings mismatch clean
 
 all: netlists cosim convert
 
@@ -71,6 +71,16 @@ signoff: netlists cosim layout
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# CORNER RUNS OUTSIDE CI
+# Three cores at most, so that the runs share the machine with other work.
+CORNER_CORES ?= 3
+
+crossings: netlists
+	signoff run corners/crossings.toml -j $(CORNER_CORES)
+
+mismatch: netlists cosim
+	signoff run corners/mismatch.toml -j $(CORNER_CORES)
 
 clean:
 	rm -rf build
