@@ -116,7 +116,9 @@ front end read all eight codes exactly, quiet and under ripple, with 107.9 uW, i
 runs the typical conversion, printing the eight codes. `make layout` draws the front end with
 Magic into `build/layout/frontend.gds`, and `make layout-png` renders it with KLayout. `make test`
 runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
-`signoff run` on each configuration in `signoff/`.
+`signoff run` on each configuration in `signoff/`. `make crossings` and `make mismatch` run the
+configurations in `corners/`. CI leaves them out because they take 13 and 83 CPU minutes, and the
+note "Corner crossings and mismatch" records their figures.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
 ngspice 45, xschem, Verilator, Magic, Tcl with tcllib, make and the sky130A PDK under
@@ -137,4 +139,5 @@ is listed in `signoff/pending`, which CI prints.
 | `scripts/` | measurement code (code errors, SFDR, CDAC weights) and the layout picture |
 | `tests/` | tcltest cases for the measurement code, and the planted faults |
 | `signoff/` | the configurations of the macro and the front end, the locked limits and the open items |
-| `doc/` | design review table, design failures and the front-end layout picture |
+| `corners/` | crossing and mismatch configurations, run outside CI |
+| `doc/` | design review table, design failures, corner crossings and mismatch, and the front-end layout picture |
