@@ -76,10 +76,10 @@ signoff: netlists cosim layout
 # Three cores at most, so that the runs share the machine with other work.
 CORNER_CORES ?= 3
 
-crossings: netlists
+crossings: netlists layout
 	signoff run corners/crossings.toml -j $(CORNER_CORES)
 
-mismatch: netlists cosim
+mismatch: netlists cosim layout
 	signoff run corners/mismatch.toml -j $(CORNER_CORES)
 
 clean:

@@ -45,10 +45,10 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - Slow process at 1.7 V and 85 C is the weakest NMOS drive, and no corner reaches it.
      - costs a row
      - Drivers, bootsw and topsw are sized at that crossing too.
-     - ``make crossings`` outside CI (schematic, run of 2026-12-24), at ss 1.7 V 85 C with high
-       and with low passives: VREFP time constant of a 128-unit group 1.00 ns (budget 3 ns),
-       bootsw on-resistance 44.5 ohm (budget 100 ohm), decision time 0.80 ns. The front end's
-       short bench is still to come.
+     - ``make crossings`` outside CI (run of 2026-12-24, schematic except the extracted front
+       end), at ss 1.7 V 85 C with high and with low passives: VREFP time constant of a 128-unit
+       group 1.00 ns (budget 3 ns), bootsw on-resistance 45.2 ohm (budget 100 ohm), boosted gate
+       0.858 of VDD above the input (row 0.8), decision time 0.80 ns.
    * - R5
      - At c0 the bottom plates jump from the last code's state to the new input and push the top
        plates by up to 0.95 V, which topsw must remove before smpt falls.

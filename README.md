@@ -117,7 +117,7 @@ runs the typical conversion, printing the eight codes. `make layout` draws the f
 Magic into `build/layout/frontend.gds`, and `make layout-png` renders it with KLayout. `make test`
 runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
 `signoff run` on each configuration in `signoff/`. `make crossings` and `make mismatch` run the
-configurations in `corners/`. CI leaves them out because they take 13 and 83 CPU minutes, and the
+configurations in `corners/`. CI leaves them out because they take 13 and 82 CPU minutes, and the
 note "Corner crossings and mismatch" records their figures.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides

@@ -11,9 +11,10 @@ mismatch samples. Neither run is part of CI.
 | `make crossings` | `signoff run corners/crossings.toml -j 3` | block benches at the four crossings |
 | `make mismatch` | `signoff run corners/mismatch.toml -j 3` | mismatch samples at tt, ss_cold and ff_hot |
 
-Every figure below is schematic: ngspice on the transistor netlists with estimated wire loads,
-with the kit's combined library (its MIM unit has a mismatch sigma of 0.235 % for 2 x 2 um). The
-`-j 3` keeps each run to three cores.
+Every figure below comes from ngspice on transistor netlists with the kit's combined library (its
+MIM unit has a mismatch sigma of 0.235 % for 2 x 2 um). The front end is extracted from its
+layout (capacitance only) wherever a bench instantiates it, and every other block is schematic
+with estimated wire loads. The `-j 3` keeps each run to three cores.
 
 ## Crossings
 
@@ -30,9 +31,11 @@ shrink the boost capacitor and cut the preamp gain there. Fast devices at 1.9 V 
 voltage across the switch, and -20 C puts a fast corner at the cold end of the range, which no
 sign-off corner does.
 
-The limits are the specification's for the decision time, the project's 0.3 LSB for the weights,
-and the block budgets in section 4 of the apusar architecture for the rest. The run was `make crossings` on 2026-12-24 at
-05:21 UTC (361 s wall, 13.0 CPU minutes), verdict `SIGNOFF OPEN`.
+The limits are the specification's for the decision time, the project's 0.3 LSB for the weights
+and 0.8 for the boost ratio, and the block budgets in section 4 of the apusar architecture for the
+rest. The run was `make crossings` on 2026-12-24 at 06:21 UTC (333 s wall, 13.0 CPU minutes),
+verdict `SIGNOFF OPEN`. The boost and cdacweights rows are on the extracted front end, and the
+rest are schematic.
 
 | bench | figure | limit | ss_hot | ff_hot_low | ss_low_rc | ff_high_rc |
 |---|---|---|---|---|---|---|
@@ -41,19 +44,20 @@ and the block budgets in section 4 of the apusar architecture for the rest. The 
 | preamp | `bw_mhz` | >= 200 MHz | 211.2 | 292.2 | 282.2 | 241.6 |
 | preamp | `noise_in_uv` (.noise estimate) | <= 250 uV | 237.3 | **254.6** | 244.8 | 175.6 |
 | preamp | `current_ua` | <= 60 uA | 41.2 | 50.0 | 53.5 | 44.1 |
-| bootsw | `ron_ohm` | <= 100 ohm | 43.5 | 33.7 | 44.5 | 22.9 |
+| boost | `boost_ratio` | >= 0.8 | 0.885 | 0.854 | 0.858 | 0.888 |
+| bootsw | `ron_ohm` | <= 100 ohm | 44.2 | 34.2 | 45.2 | 23.2 |
 | bootsw | `track_err_mv` | <= 0.488 mV | 0.000 | 0.001 | 0.000 | 0.000 |
 | bootsw | `vgs_max_v` | <= 1.95 V | 1.750 | 1.750 | 1.750 | **1.95002** |
 | bootsw | `vgd_max_v` | <= 1.95 V | 1.750 | 1.750 | 1.750 | **1.95002** |
 | bootsw | `vds_max_v` | <= 1.95 V | 1.784 | 1.750 | 1.759 | 1.950 |
-| bootsw | `vgd_peak_v` | recorded | 1.915 | 1.795 | 1.840 | 2.003 |
+| bootsw | `vgd_peak_v` | recorded | 1.951 | 1.832 | 1.880 | 2.041 |
 | cdac | `tau_n_ns` | <= 3 ns | 0.808 | 0.468 | 0.543 | 0.419 |
 | cdac | `tau_p_ns` | <= 3 ns | 1.000 | 0.506 | 0.671 | 0.840 |
 | cdac | `c9_err_lsb` | +-0.25 LSB | 0.0041 | 0.0014 | 0.0036 | 0.0022 |
 | cdac | `c1_err_lsb` | +-0.25 LSB | 0.0008 | 0.0006 | 0.0006 | 0.0008 |
-| cdacweights | `weight_dnl_lsb` | <= 0.3 LSB | 0.0017 | 0.0076 | 0.0006 | 0.0005 |
+| cdacweights | `weight_dnl_lsb` | <= 0.3 LSB | 0.0007 | 0.0087 | 0.0008 | 0.0009 |
 
-Every block works at every crossing, and two rows stand open in the pending list:
+Every block works at every crossing. Three rows stand open in the pending list, for two causes:
 
 - The preamp noise is 254.6 uV at ff, 1.7 V, 85 C with low passives, 1.8 % over the 250 uV
   budget. The low poly loads cut the gain to 7.75, so the output noise refers to the input less
@@ -66,15 +70,16 @@ Every block works at every crossing, and two rows stand open in the pending list
   crossing reads 1.75 V, which is the supply plus the same ripple.
 
 Slow and hot is the worst case for the drivers and the switch, as finding R4 of the design review
-predicted. The
-VREFP time constant of a 128-unit group is 1.00 ns there and the on-resistance 43.5 ohm, both
-well inside their budgets. The tracking error 200 ns after a 1 V step is at the simulator's
-voltage tolerance (1 uV) at every crossing. The on-chip supply swings from 1.633 to 1.776 V at
-ss_hot and from 1.803 to 2.010 V at ff_high_rc in the bootsw bench.
+predicted. The VREFP time constant of a 128-unit group is 1.00 ns there and the on-resistance
+44.2 ohm (45.2 ohm with low passives), both well inside their budgets. The boosted gate stands
+lowest with fast devices, hot, on 1.7 V (0.854 of the supply above the input), still clear of
+the 0.8 row. The tracking error 200 ns after a 1 V step is at the simulator's voltage tolerance
+(1 uV) at every crossing. The on-chip supply swings from 1.633 to 1.777 V at ss_hot and from
+1.803 to 2.009 V at ff_high_rc in the bootsw bench.
 
-Two blocks have no row here yet. The front end's short bench is not written, so topsw is seen at
-the crossings only through bootsw's loads, and the sampler SFDR target of 72 dB at ss hot needs
-the sampler bench, which takes 12 CPU minutes a run at tt and was not run at the crossings.
+The sampler's SFDR target of 72 dB at ss hot needs the sampler bench, which takes over 10 CPU
+minutes a run, so it was not run at the crossings. The front end is seen there through the boost
+and cdacweights benches.
 
 ## Comparator offset
 
@@ -84,7 +89,7 @@ operating-point level and take the kickback. The deck bisects the differential i
 `alterparam` and `reset` inside one ngspice start. It checks that +-40 mV give opposite
 decisions and then halves the interval 12 times, to 19.5 uV. Each step reads the first decision
 after the operating point. The offset is the source in series with `inp` that models the
-comparator, so it decides `q` high when `vinp - vinn + offset_mv > 0`. A run takes about 24 s of
+comparator, so it decides `q` high when `vinp - vinn + offset_mv > 0`. A run takes about 22 s of
 CPU.
 
 On nominal devices it reads -0.010 mV at tt and +0.010 mV at ss_cold and ff_hot, half a step
@@ -93,7 +98,7 @@ confirms the sign. A sample keeps its mismatch across `reset`: in a copy that pr
 output at every step, the 14 readings of a search lay on one straight line through that sample's
 own preamp offset.
 
-The run was `make mismatch` on 2026-12-24 at 05:28 UTC (1710 s wall, 83.0 CPU minutes for the
+The run was `make mismatch` on 2026-12-24 at 06:28 UTC (1660 s wall, 82.1 CPU minutes for the
 whole target), verdict `SIGNOFF PASS`. Offsets in mV, seeds 1 to 20:
 
 | sample | tt | ss_cold | ff_hot |
@@ -122,9 +127,11 @@ whole target), verdict `SIGNOFF PASS`. Offsets in mV, seeds 1 to 20:
 | sigma | 1.511 | 1.433 | 1.660 |
 | largest magnitude | 3.584 | 3.311 | 4.111 |
 
-The sigma is 0.73 to 0.85 LSB, in line with the 1 to 2 mV that the first mismatch run of the
-decision-time bench suggested. Each sample keeps its sign across the corners, because a seed
-draws the same mismatch at every corner, and the sigma moves by under 10 % from tt.
+The sigma is 0.73 to 0.85 LSB, in line with the 1 to 2 mV of finding F4 in the review of the
+first whole circuit. Each sample keeps its sign across the corners, because a seed draws the
+same mismatch at every corner, and the sigma moves by under 10 % from tt. The deck holds no front
+end, so these offsets were the same, to the last digit, in an earlier run on the schematic front
+end.
 
 A mismatch draw follows the order of the devices in the deck, not the device's name. One extra
 NMOS placed ahead of the comparator in a copy of this deck moved sample 1 from -0.049 to -3.740 mV
@@ -134,22 +141,23 @@ from a deck that holds the whole circuit of that sample, in the same ngspice sta
 
 ## DAC weights, sampler and conversions
 
-These rows ran in the same `make mismatch`. The weights over 20 samples at tt, in LSB:
+These rows ran in the same `make mismatch`, on the extracted front end. The weights over 20
+samples at tt, in LSB:
 
 | sample | `step_err_lsb` | `weight_dnl_lsb` | | sample | `step_err_lsb` | `weight_dnl_lsb` |
 |---|---|---|---|---|---|---|
-| 1 | 0.0275 | 0.0355 | | 11 | 0.0300 | 0.0196 |
-| 2 | 0.0320 | 0.0397 | | 12 | 0.0416 | 0.0640 |
-| 3 | 0.0355 | 0.0310 | | 13 | 0.0277 | 0.0441 |
-| 4 | 0.0411 | 0.0600 | | 14 | 0.0302 | 0.0498 |
-| 5 | 0.0291 | 0.0472 | | 15 | 0.0454 | 0.0559 |
-| 6 | 0.0466 | 0.1090 | | 16 | 0.0277 | 0.0272 |
-| 7 | 0.0508 | 0.0791 | | 17 | 0.0466 | 0.1146 |
-| 8 | 0.0547 | 0.0718 | | 18 | 0.0500 | 0.0726 |
-| 9 | 0.0608 | 0.0815 | | 19 | 0.0177 | 0.0275 |
-| 10 | 0.0319 | 0.0298 | | 20 | 0.0366 | 0.0584 |
+| 1 | 0.0477 | 0.0900 | | 11 | 0.0275 | 0.0526 |
+| 2 | 0.0344 | 0.0311 | | 12 | 0.0404 | 0.0765 |
+| 3 | 0.0136 | 0.0170 | | 13 | 0.0418 | 0.0995 |
+| 4 | 0.0718 | 0.1104 | | 14 | 0.0409 | 0.0364 |
+| 5 | 0.0258 | 0.0537 | | 15 | 0.0338 | 0.0637 |
+| 6 | 0.0620 | 0.0825 | | 16 | 0.0201 | 0.0410 |
+| 7 | 0.0345 | 0.0444 | | 17 | 0.0218 | 0.0448 |
+| 8 | 0.0702 | 0.0639 | | 18 | 0.0394 | 0.0562 |
+| 9 | 0.0381 | 0.0828 | | 19 | 0.0337 | 0.0539 |
+| 10 | 0.0201 | 0.0407 | | 20 | 0.0280 | 0.0326 |
 
-The worst DNL that the weights imply is 0.115 LSB (sample 17), against the specification's
+The worst DNL that the weights imply is 0.110 LSB (sample 4), against the specification's
 0.6 LSB for the model's DNL, which the row `cdac_weights_mismatch` holds in every sample. The
 weights are the transistor figure that the model's linearity rows will take.
 
@@ -159,36 +167,39 @@ coherent tone cancels, shows the offset of the sampling path.
 
 | sample | `sfdr_db` | mean of `vtp - vtn` |
 |---|---|---|
-| 1 | 113.95 | -5.0 uV |
-| 2 | 115.81 | 2.6 uV |
-| 3 | 116.38 | 16.5 uV |
+| 1 | 113.05 | 128.5 uV |
+| 2 | 112.23 | -12.6 uV |
+| 3 | 110.53 | -41.2 uV |
 
 The quiet conversions over 3 samples at tt (bench `convert_quiet`, transistors with the
 cosimulated logic) read the codes below. The nominal row is `signoff sim` of the same bench at tt
-on the same day.
+on the same day, with the same configuration and no mismatch.
 
 | run | 512 | 998 | 26 | 767 | 256 | 640 | 133 | 885 | `code_err_lsb` |
 |---|---|---|---|---|---|---|---|---|---|
 | nominal | 512 | 998 | 26 | 767 | 256 | 640 | 133 | 885 | 0 |
-| sample 1 | 512 | 999 | 27 | 768 | 256 | 641 | 134 | 886 | 1 |
-| sample 2 | 510 | 996 | 24 | 765 | 254 | 638 | 131 | 883 | 2 |
-| sample 3 | 513 | 999 | 27 | 768 | 256 | 641 | 133 | 886 | 1 |
+| sample 1 | 511 | 997 | 25 | 766 | 255 | 639 | 132 | 884 | 1 |
+| sample 2 | 509 | 995 | 23 | 764 | 253 | 637 | 130 | 882 | 3 |
+| sample 3 | 512 | 998 | 26 | 767 | 256 | 640 | 133 | 885 | 0 |
 
-Nominal devices read every code exactly. Mismatch moves every code of a sample alike, by +1 LSB
-on six of eight codes in samples 1 and 3 and by -2 LSB on every code in sample 2, so the worst
-code error reaches 2 LSB. No row of the specification applies, because its conversion rows are on nominal devices.
-In the three sampler samples the sampling path added under 20 uV, and a uniform shift points to
-the comparator. Sample 2 would then need +2.9 to +4.9 mV of offset, two to three sigma of the
-spread above. By the draw-order finding, the offset bench cannot say which comparator that sample had,
-so the cause of sample 2 is not traced.
+Mismatch moves every code of a sample alike, by -1 LSB in sample 1 and by -3 LSB in sample 2,
+so the worst code error reaches 3 LSB. No row of the specification applies, because its
+conversion rows are on nominal devices. The sampling path added at most 0.13 mV in the sampler's
+own samples, and a shift that is the same on every code points to the comparator. Sample 2 would then need +4.9 to
++6.8 mV of offset, over three sigma of the spread above and beyond the largest of its 60 samples
+(4.1 mV). A held input read at the tenth decision instead of the first gave the same offsets
+within 20 uV (samples 1 to 3 at tt, in a copy of the deck), so kickback that builds up over a
+conversion does not explain it. By the draw-order finding, the offset bench cannot say which
+comparator that sample had, so the cause of sample 2 is not traced.
 
 ## CPU time
 
 | target | runs | CPU minutes | wall |
 |---|---|---|---|
-| `make crossings` | 4 corners x 6 benches | 13.0 | 6.0 min |
-| `make mismatch` | 60 offset, 20 weight, 3 sampler and 3 conversion runs | 83.0 | 28.5 min |
+| `make crossings` | 4 corners x 6 benches | 13.0 | 5.5 min |
+| `make mismatch` | 60 offset, 20 weight, 3 sampler and 3 conversion runs | 82.1 | 27.7 min |
 
-The CPU goes to the cdac bench at the crossings (143 to 167 s a corner) and, under mismatch, to
-the sampler (689 s a sample), the quiet conversions (468 s a sample) and the offset bench (23 to
-26 s a sample, 24 CPU minutes in all).
+The CPU goes to the cdac bench at the crossings (126 to 154 s a corner) and, under mismatch, to
+the sampler (777 s a sample), the quiet conversions (396 s a sample) and the offset bench (17 to
+30 s a sample, 22 CPU minutes in all). The CPU minutes of each target include the extraction of
+the front end.
