@@ -30,7 +30,9 @@ vinn_source inn_source 0 pwl(
 + {tstart+6*tconv} {vneg(code5)} {tstart+6*tconv+2n} {vneg(code6)}
 + {tstart+7*tconv} {vneg(code6)} {tstart+7*tconv+2n} {vneg(code7)})
 
-.tran 1n {tstart+8*tconv+10n}
+* Maximum step 5 ns. Without it ngspice caps the step at the 1 ns print step, which set about a
+* tenth of the points in the settled part of each half cycle.
+.tran 1n {tstart+8*tconv+10n} 0 5n
 
 .control
 * XSPICE bridges would otherwise cut the truncation tolerance to 1.
@@ -61,6 +63,9 @@ while run < runs
   end
   reset
   run
+
+  * time points of the run
+  rusage accept rejected traniter
 
   * codes at c15 of each conversion
   let k = 0

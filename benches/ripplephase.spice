@@ -10,7 +10,8 @@ apusar conversion under 100 mVpp supply ripple with an edge just before each of 
 vinp_source inp_source 0 {vpos(input_code)}
 vinn_source inn_source 0 {vneg(input_code)}
 
-.tran 1n {tstart+tconv+10n}
+* Maximum step 5 ns, as in the stepped conversions, so the 1 ns print step does not cap it.
+.tran 1n {tstart+tconv+10n} 0 5n
 
 .control
 * XSPICE bridges would otherwise cut the truncation tolerance to 1.
@@ -43,6 +44,7 @@ while index < 3
     end
     reset
     run
+    rusage accept rejected traniter
     meas tran code_read find v(code) at=$&tread
     echo "$runname $&index $&input $&code_read" >> codes.txt
     let run = run + 1

@@ -67,9 +67,11 @@ set num_threads=1
 set xtrtol=7
 set numdgt=10
 
+run
+rusage accept rejected traniter
+
 * vtp - vtn at 310 ns into each conversion, once the drivers have settled the hold state,
 * one value a line in the run folder.
-run
 echo "# vtp - vtn (V), one sample a conversion" > sampler_{$record}.txt
 let vdiff = v(vtp) - v(vtn)
 let k = 0
