@@ -125,3 +125,18 @@ marked otherwise.
   arguments, and `$side.g` is not expanded in a node name. The deck builds each difference with
   `let` and braces the variable.
 
+## Corners and mismatch
+
+- **Preamp noise 254.6 uV at ff, 1.7 V, 85 C with low passives**, against the 250 uV budget
+  (bench `preamp`, `.noise` estimate, schematic, `make crossings`). The low poly loads cut the gain
+  to 7.75, so the output noise refers to the input less favourably, and the heat adds to it. In
+  the SNDR budget it costs under 0.1 dB. The preamp is unchanged, and the case stands in the
+  pending list.
+- **A mismatch seed draws different devices in different decks.** The kit's mismatch follows the
+  order of the devices in the netlist, not their names: one extra NMOS ahead of the comparator
+  in a copy of the offset bench moved sample 1 from -0.049 to -3.740 mV. A sample's offset must
+  come from a deck that holds the whole circuit of that sample, in the same ngspice start.
+- **A nominal check of the mismatch configuration ran every sample.** `signoff sim` on a
+  configuration with sample rows runs all its samples. Nominal checks use the macro's own
+  configuration.
+
