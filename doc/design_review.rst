@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. A second review of the plan added case S1. Each finding below has its failing case, its
-severity, the fix or the reason for none, and the test or run that covers it. Every figure is
-schematic; "the last whole CI run" is the run that the results table of the README quotes.
+severity, the fix or the reason for none, and the test or run that covers it. A later review of
+the first whole circuit added F1 to F8. "The last whole CI run" is the run that the results table
+of the README quotes; its benches run the front end extracted from its layout and every other
+block as a schematic with estimated wire loads. Figures from before the layout are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -22,22 +24,23 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - Reset holds smpt, smpb and den low, so the boost capacitor charges from VDD. The first
        conversion starts at c0 after at least one reset cycle.
      - ``convert`` starts from reset and counts the first conversion (row ``conversion_typ``). In
-       the last whole CI run it read 513 for code 512 at every corner.
+       the last whole CI run it read 512 for code 512 at every corner.
    * - R2
      - The C1 driver's VCM gate, on whenever up = dn = 0, fights input segment 0 while tracking and
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.003, 0.041
-       and 0.037 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.012, 0.020
+       and 0.029 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
        show. Near Nyquist it modulates the tracking lag.
      - costs a row
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
-     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 84.6, 79.7 and 87.8 dB at tt,
-       ss_cold and ff_hot in the last whole CI run. The planted fault that cuts the boost
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 81.48, 74.74 and 84.87 dB at
+       tt, ss_cold and ff_hot in the last whole CI run, extracted front end. The planted fault that
+       cuts the boost
        capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
        it fails at every corner.
@@ -56,15 +59,15 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - (R_topsw + R_bootsw + 50 ohm) x C_side <= 29 ns at ss, 1.7 V, both temperatures. topsw
        became a boosted NMOS switch (115 ohm at ss_cold, 151 ohm at ss 85 C), which gives 1.3 to
        1.4 ns.
-     - ``convert`` converts -0.95 FS right after +0.95 FS: code 26 read 26 at tt and ss_cold and 25
-       at ff_hot in the last whole CI run.
+     - ``convert`` converts -0.95 FS right after +0.95 FS: code 26 read 26 at every corner in the
+       last whole CI run.
    * - R6
      - The MSB step moves about 64 Cu V of charge through each reference, and an NMOS decap from
        VREFN to VSS is depleted at 0.4 V.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
-     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.045,
-       0.050 and 0.042 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.049,
+       0.053 and 0.045 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
@@ -94,9 +97,8 @@ schematic; "the last whole CI run" is the run that the results table of the READ
      - minor
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
-       whole runs of this circuit, over the aim. The charge tolerance that the latch needs in the
-       conversion benches doubled their time, to 13 to 25 minutes a corner; the model benches are
-       not built yet. Still open.
+       whole runs of the first circuit, over the aim, and 22 minutes in the last whole CI run
+       (see F2). The model benches are not built yet.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -107,5 +109,72 @@ schematic; "the last whole CI run" is the run that the results table of the READ
        reference pair decoupled to VSS on one side and VDD on the other, an edge before c12 rang
        VREFP - VREFN by +-4 mV and moved the code by 3 LSB at tt. The pair now has no path to a
        supply rail.
-     - Project row ``ripple_phase`` (1 LSB at every corner): 1, 1 and 0 LSB at tt, ss_cold and
-       ff_hot in the last whole CI run.
+     - Project row ``ripple_phase`` (1 LSB at every corner): 0 LSB at every corner in the last
+       whole CI run (1, 1 and 0 LSB in the run before the wire estimate followed the routing
+       rule).
+   * - F1
+     - The wire estimate put 0.5 fF from each top plate to each of the 17 bottom-plate nets, so
+       every step carried 1 fF more than its units. The 256-LSB step came out short of the lower
+       steps plus 1 LSB, and code 512 read 513 at every corner.
+     - blocks
+     - Routing rule: crossings shielded to vss, and the coupling that remains scales with its
+       group. The estimate is rewritten from that rule.
+     - Project row ``cdac_weights`` (0.3 LSB, nominal devices, every corner): 0.0011, 0.0034 and
+       0.0012 LSB at tt, ss_cold and ff_hot in the last whole CI run, on the extracted front end.
+       On the old estimate the same bench reads 0.68 LSB at tt. ``convert`` now reads all eight
+       codes exactly at every corner, 512 and 640 included.
+   * - F2
+     - ``make test`` took 32 to 51 minutes for about 200 ngspice CPU minutes, with the drawn front
+       end, the model and four faults still to come.
+     - minor
+     - The conversion decks take a 5 ns maximum step, for 10 to 14 % fewer points. The sampler is
+       split into a quiet and a ripple bench that run side by side, and the front end's row is a
+       one-minute bench. A looser charge tolerance and fixture changes that cut more points moved
+       printed figures and were not taken (failures log).
+     - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 1376 s wall (22 minutes) and
+       147 CPU minutes in the last whole CI run, within the 30-minute aim on 8 cores; about 75
+       minutes would be expected on 2 cores.
+   * - F3
+     - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
+       library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
+     - minor
+     - None to the design. The figures name the combined library, which signoff loads.
+     - ``make mismatch`` (run of 2026-12-24, schematic with the extracted front end): the worst
+       DNL that the weights imply over 20 samples at tt is 0.110 LSB. The model's linearity row
+       and the datasheet's line for both libraries are not built yet.
+   * - F4
+     - With mismatch, the comparator's input-referred offset is of the order of 1 to 2 mV.
+     - minor
+     - Bench ``comparator_offset`` finds a sample's offset by bisection; the model is to take it.
+     - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
+       largest 4.1 mV (schematic). The model benches are not built yet.
+   * - F5
+     - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
+       end.
+     - costs a row
+     - ``cdacweights`` instantiates the front end with the CDAC. The drawn front end keeps vtp and
+       vtn two bands away from the straps, beside a vss track.
+     - Extraction shows no capacitance between vtp or vtn and any bottom-plate net. Row
+       ``cdac_weights`` runs on the extracted front end in CI.
+   * - F6
+     - Segments 0 to 8 were under 0.84 um, so they could not be split about the centre line.
+     - minor
+     - Segments 0 to 8 are 0.84 um in two fingers, and 9 to 12 have two fingers too.
+     - LVS of the drawn front end (80 devices match), and row ``sampler_sfdr`` on the extracted
+       front end: 110.99, 89.60 and 111.59 dB at tt, ss_cold and ff_hot in the last whole CI run.
+   * - F7
+     - A boost capacitor cut to a quarter moves the 64-sample ripple spur by about 5 dB against
+       13 dB of margin, so no row of the macro catches it.
+     - minor
+     - The fault patches the schematic and the layout script together and is aimed at the front
+       end's own row ``boost_ratio``, the boosted gate drive as smpt falls.
+     - Fault ``boost_quarter`` of ``signoff/frontend.toml``: 0.632, 0.657 and 0.602 against 0.874,
+       0.885 and 0.860 clean at tt, ss_cold and ff_hot (limit 0.8), extracted, in the last whole CI
+       run.
+   * - F8
+     - Extraction with capacitance only and mismatch drawn per device have no gradient, so a broken
+       centroid moves no simulated figure.
+     - minor
+     - The layout fault is a connection slip special to this layout, aimed at LVS.
+     - Fault ``strap_swap`` exchanges the straps of segments 10 and 11 of the P side: LVS fails at
+       every corner, in the last whole CI run.

@@ -21,47 +21,61 @@ trim.
 
 ## Results
 
-Every figure in the first two tables is schematic: ngspice on the transistor netlists with
-estimated wire loads, from the run of `signoff run signoff/apusar.toml` in a whole CI run of
-`.ci/run` on a clean clone made before the front end was drawn (its
-`build/signoff/apusar/report.json` and the benches' logs). Corners: tt is 1.8 V, 27 C; ss_cold is
-1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a corner that
-the row does not name. The model and the logic flow are not built yet, so their rows stand open
-in `signoff/pending`. The drawn front end has its own section below.
+The figures below come from one whole CI run, `.ci/run` on a clean clone of the commit before
+this text (2026-12-24, `make test` 22 minutes): `signoff run signoff/apusar.toml` and
+`signoff run signoff/frontend.toml`, their `report.json` and the benches' logs. The front end is
+extracted from its layout (capacitance only) in every bench that instantiates it; every other
+block is schematic with estimated wire loads. The column "netlist" says which. Corners: tt is
+1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A
+dash is a corner that the row does not name. The model and the logic flow are not built yet, so
+their rows stand open in `signoff/pending`.
 
-| row | figure | limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | 1 | - | - |
-| conversion | worst code error, eight stepped inputs | <= 2 LSB | 1 | 1 | 1 |
-| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | 0 | 0 | 0 |
-| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | 0 | 0 | 0 |
-| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | 1 | 1 | 0 |
-| power | mean power from supply and reference pins | <= 400 uW | 106.6 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | 113.9 | 108.4 | 113.2 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | 84.6 | 79.7 | 87.8 |
-| comparator_decision | decision time at 0.98 mV | <= 8 ns | - | 0.81 | - |
-| dnl, inl, missing_codes, sndr, model_agreement | model | see the specification | not built yet | | |
-| logic_bench, logic_reset, logic slacks, logic_route | logic | see the specification | not built yet | | |
+| row | figure | limit | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted front end | 0 | - | - |
+| conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted front end | 0 | 0 | 0 |
+| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted front end | 0 | 0 | 0 |
+| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted front end | 0 | 0 | 0 |
+| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted front end | 0 | 0 | 0 |
+| power | mean power from supply and reference pins | <= 400 uW | extracted front end | 107.95 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | extracted front end | 110.99 | 89.60 | 111.59 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | extracted front end | 81.48 | 74.74 | 84.87 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted front end | 0.0011 | 0.0034 | 0.0012 |
+| comparator_decision | decision time at 0.98 mV | <= 8 ns | schematic | - | 0.81 | - |
+| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
+| dnl, inl, missing_codes, sndr, model_agreement | model | see the specification | | not built yet | | |
+| logic_bench, logic_reset, logic slacks, logic_route | logic | see the specification | | not built yet | | |
 
 The same runs print, beside the rows (convert bench, quiet run unless named):
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst reference error at the compare instants, LSB | 0.045 | 0.050 | 0.042 |
-| `bp<0>` against VINP as smpt falls, LSB | 0.003 | 0.041 | 0.037 |
-| power at the corner, uW | 106.6 | 87.6 | 138.1 |
+| worst reference error at the compare instants, LSB | 0.049 | 0.053 | 0.045 |
+| `bp<0>` against VINP as smpt falls, LSB | 0.012 | 0.020 | 0.029 |
+| power at the corner, uW | 107.95 | 89.08 | 139.87 |
 | peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.863 | 1.763 | 1.963 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.815 | 2.018 |
 
 The eight inputs are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code centres, the
-first from reset and -0.95 FS right after +0.95 FS. At every corner they read 513, 998 (999 at
-ff_hot), 26 (25 at ff_hot), 767, 256, 641, 133 and 885, quiet and under ripple alike.
+first from reset and -0.95 FS right after +0.95 FS. At every corner every code reads exactly,
+quiet and under 100 and 200 mVpp of ripple. Before the wire estimate followed the routing rule,
+512 read 513 and 640 read 641 at every corner (see the failures log).
 
-Three whole CI runs of the same circuits gave the same figures. `make test` took 1938 s, 2311 s
-and 3086 s (32, 39 and 51 minutes) on this machine's 8 cores, over the specification's aim of 30
-minutes; the same benches ran slower or faster from one run to the next. signoff runs the twelve
-bench corners side by side, eight at a time: each conversion bench takes 13 to 25 minutes at a
-corner and the sampler 18 to 30 minutes, so the run is about two of them back to back.
+The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic (the last whole CI run before
+the layout) to 89.6 dB with the front end extracted, and its ripple figure from 79.7 to 74.7 dB.
+Both keep a margin of 8.7 dB or more. The cause of the larger drop at the cold corner is not
+traced yet; the extracted boost ratio is 0.885 there, higher than at tt.
+
+### CI time
+
+`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 1376 s (22
+minutes) on this machine's 8 cores and 8828 s (147 minutes) of CPU, within the specification's
+aim of 30 minutes. This is one run; the last three runs before the layout spread by 1.6x (32 to
+51 minutes for about 200 CPU minutes). The 15 long decks (convert, ripple200, ripplephase,
+sampler and sampler_ripple at three corners) take nearly all of the CPU, 7 to 15 minutes each.
+On a machine with 2 cores the same work would take about 75 minutes. The charge tolerance that
+the latch needs stays at 1e-16, and the conversion decks take a 5 ns maximum step; the failures
+log records every try.
 
 ## Drawn front end
 
@@ -87,8 +101,8 @@ one row, `boost_ratio`, the boosted gate above the input as smpt falls over the 
 (worst of both sides, each sampled at +0.95 FS and -0.95 FS, on the schematic arrays). Two planted
 faults must be caught at every corner: `boost_quarter` cuts both boost capacitor halves to a
 quarter in the schematic and the layout script alike, and `strap_swap` exchanges the P straps of
-segments 10 and 11. The figures below are from one `signoff run signoff/frontend.toml` on this
-machine, extracted.
+segments 10 and 11. The figures below are extracted, from `signoff run signoff/frontend.toml` in
+the CI run that the results quote (an earlier run of the same cell read the same figures).
 
 | check or row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -101,14 +115,12 @@ machine, extracted.
 | LVS, fault `strap_swap` | fails | xbootp XMS10 and XMS11 differ in W | | |
 
 The same bench reads 0.938 at tt on the schematic. The drawn routes put 50 to 62 fF on each
-boosted gate, which costs the difference. Run once at the crossings, it read 0.885 at ss, 1.7 V,
-85 C and 0.854 at ff, 1.7 V, 85 C. The whole run took about one CPU minute.
+boosted gate, which costs the difference. In `make crossings` (extracted, 2026-12-24) it read
+0.885 at ss, 1.7 V, 85 C and 0.854 at ff, 1.7 V, 85 C. The whole configuration takes about one
+CPU minute, faults included.
 
-The macro's configuration now simulates the extracted front end in every bench that instantiates
-it. On it, `signoff sim signoff/apusar.toml sampler --corner tt` read an SFDR of 110.99 dB, and
-`sampler_ripple` read 81.48 dB with 100 mVpp of ripple (113.9 and 84.6 dB on the schematic in
-the last whole CI run). The benches took 13 and 10 minutes. `convert` at tt on the extracted
-front end read all eight codes exactly, quiet and under ripple, with 107.9 uW, in 18 minutes.
+The macro's configuration simulates the extracted front end in every bench that instantiates it,
+and its figures are in the results table above.
 
 ## Building and testing
 

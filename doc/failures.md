@@ -87,6 +87,30 @@ marked otherwise.
   compare right. The comparator bench, with its 20 ps steps, decided every input right at ff_hot.
   The same tolerance removed the +-2 LSB errors of the quiet run at ss_cold (640 read as 642, 133
   as 131): in the next whole CI run every corner read within 1 LSB.
+- **About 10,700 accepted time points a conversion, most of them 5 to 7 ps steps** (convert, tt,
+  schematic, 44 to 52 CPU seconds a conversion). The clock and the logic bridges drive the pins
+  from ideal sources on board ground, and the die hangs on the 2 nH bond wires of its supply and
+  reference pins, so the pins' gate capacitance forms a tank near 14 GHz damped only by the
+  package's 0.2 ohm. Each corner of the clock ramp rings the whole die by +-2.5 mV for about 2 ns,
+  and the step control follows it. A bond wire and pad on CLK and 1 kohm on each logic output
+  removed 38 % of the points with the same codes, and the same 1 kohm on the sampler's bridges
+  removed 63 %. Both moved the reference and bp<0> readings and the sampler SFDR by more than
+  their rounding, and they change the board fixture, so they are not taken. The fixture stays as
+  it is, and the CI time stays open.
+- **Tries to cut the conversion decks' CPU** (`signoff sim` at the corners named, schematic, each
+  judged on identical codes and every printed figure within half a unit of its last printed
+  digit):
+  - A charge tolerance of 1e-15 decided every code at ff_hot as 1e-16 does, with 27 % fewer
+    points, but moved power at tt by 0.2 uW and bp<0> at ff_hot by 0.0036 LSB. 1e-16 stays. A
+    check at 1e-17 moved bp<0> at tt by 0.002 LSB, so those readings carry about that much
+    numerical error.
+  - 300 ps bridge edges saved 1 % (not kept). Bridges referred to the on-chip vss raised the tank
+    frequency and ran slower (not kept).
+  - A 20 ns maximum step in the sampler saved 8 % of its points but read 106.5 dB against
+    109.5 dB at ss_cold (not kept).
+  - A 5 ns maximum step in the conversion decks, where the 1 ns print step capped it before,
+    removed 10 to 14 % of their points with every code identical at every corner. It is kept.
+  Each deck prints its accepted and rejected points and Newton iterations to its log.
 
 ## Front end
 
