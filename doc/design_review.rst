@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. A second review of the plan added case S1. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
-the first whole circuit added F1 to F8. "The last whole CI run" is the run that the results table
-of the README quotes; its benches run the front end extracted from its layout and every other
-block as a schematic with estimated wire loads. Figures from before the layout are schematic.
+the first whole circuit added F1 to F8. "The last whole CI run" is the later of the two runs that
+the results table of the README quotes, whose figures agree apart from the 200 mVpp ripple row.
+Its benches run the front end extracted from its layout and every other block as a schematic
+with estimated wire loads. Figures from before the layout are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +98,8 @@ block as a schematic with estimated wire loads. Figures from before the layout a
      - minor
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
-       whole runs of the first circuit, over the aim, and 22 minutes in the last whole CI run
-       (see F2). The model benches are not built yet.
+       whole runs of the first circuit, over the aim, and 22 and 23 minutes in the last two whole
+       CI runs (see F2). The model benches are not built yet.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -131,9 +132,9 @@ block as a schematic with estimated wire loads. Figures from before the layout a
        split into a quiet and a ripple bench that run side by side, and the front end's row is a
        one-minute bench. A looser charge tolerance and fixture changes that cut more points moved
        printed figures and were not taken (failures log).
-     - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 1376 s wall (22 minutes) and
-       147 CPU minutes in the last whole CI run, within the 30-minute aim on 8 cores; about 75
-       minutes would be expected on 2 cores.
+     - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 22 and 23 minutes of wall
+       time and 147 and 151 CPU minutes in the last two whole CI runs, within the 30-minute aim on
+       8 cores; about 75 minutes would be expected on 2 cores.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.

@@ -21,8 +21,9 @@ trim.
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of the commit before
-this text (2026-12-24, `make test` 22 minutes): `signoff run signoff/apusar.toml` and
+The figures below come from the last two whole CI runs, `.ci/run` on clean clones of the two
+commits before this text (2026-12-24, the second differing from the first in documents only):
+`signoff run signoff/apusar.toml` and
 `signoff run signoff/frontend.toml`, their `report.json` and the benches' logs. The front end is
 extracted from its layout (capacitance only) in every bench that instantiates it; every other
 block is schematic with estimated wire loads. The column "netlist" says which. Corners: tt is
@@ -35,7 +36,7 @@ their rows stand open in `signoff/pending`.
 | conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted front end | 0 | - | - |
 | conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted front end | 0 | 0 | 0 |
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted front end | 0 | 0 | 0 |
-| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted front end | 0 | 0 | 0 |
+| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple, first run / second run | <= 1 LSB | extracted front end | 0 / 512 | 0 / 1 | 0 / 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted front end | 0 | 0 | 0 |
 | power | mean power from supply and reference pins | <= 400 uW | extracted front end | 107.95 | - | - |
 | sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | extracted front end | 110.99 | 89.60 | 111.59 |
@@ -56,9 +57,14 @@ The same runs print, beside the rows (convert bench, quiet run unless named):
 | peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.863 | 1.763 | 1.963 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.815 | 2.018 |
 
-The eight inputs are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code centres, the
-first from reset and -0.95 FS right after +0.95 FS. At every corner every code reads exactly,
-quiet and under 100 and 200 mVpp of ripple. Before the wire estimate followed the routing rule,
+Every other figure was the same in both runs. The eight inputs are codes 512, 998, 26, 767, 256,
+640, 133 and 885 at their code centres, the first from reset and -0.95 FS right after +0.95 FS.
+At every corner every code reads exactly, quiet and under 100 mVpp of ripple, in both runs.
+Under 200 mVpp the first run read every code exactly too. The second run read the first
+conversion after reset as 0 at tt and 511 at ss_cold, with every other code exact. The deck,
+netlists and cells were identical, and the quiet runs took the same number of time points, so
+the 200 mVpp run is not reproducible from one run to the next. The cause is not traced (see the
+failures log), and the case stands in `signoff/pending`. Before the wire estimate followed the routing rule,
 512 read 513 and 640 read 641 at every corner (see the failures log).
 
 The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic (the last whole CI run before
@@ -68,10 +74,10 @@ traced yet; the extracted boost ratio is 0.885 there, higher than at tt.
 
 ### CI time
 
-`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 1376 s (22
-minutes) on this machine's 8 cores and 8828 s (147 minutes) of CPU, within the specification's
-aim of 30 minutes. This is one run; the last three runs before the layout spread by 1.6x (32 to
-51 minutes for about 200 CPU minutes). The 15 long decks (convert, ripple200, ripplephase,
+`.ci/run` prints the wall and CPU time of `make test`. In the two runs above it took 1376 s and
+1392 s (22 and 23 minutes) on this machine's 8 cores, and 8828 s and 9081 s (147 and 151
+minutes) of CPU, within the specification's aim of 30 minutes. The last three runs before the
+layout spread by 1.6x (32 to 51 minutes for about 200 CPU minutes). The 15 long decks (convert, ripple200, ripplephase,
 sampler and sampler_ripple at three corners) take nearly all of the CPU, 7 to 15 minutes each.
 On a machine with 2 cores the same work would take about 75 minutes. The charge tolerance that
 the latch needs stays at 1e-16, and the conversion decks take a 5 ns maximum step; the failures
@@ -102,7 +108,7 @@ one row, `boost_ratio`, the boosted gate above the input as smpt falls over the 
 faults must be caught at every corner: `boost_quarter` cuts both boost capacitor halves to a
 quarter in the schematic and the layout script alike, and `strap_swap` exchanges the P straps of
 segments 10 and 11. The figures below are extracted, from `signoff run signoff/frontend.toml` in
-the CI run that the results quote (an earlier run of the same cell read the same figures).
+the two CI runs that the results quote, which read the same figures.
 
 | check or row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -111,6 +111,15 @@ marked otherwise.
   - A 5 ns maximum step in the conversion decks, where the 1 ns print step capped it before,
     removed 10 to 14 % of their points with every code identical at every corner. It is kept.
   Each deck prints its accepted and rejected points and Newton iterations to its log.
+- **The 200 mVpp ripple run is not reproducible** (ripple200, extracted front end, two whole CI
+  runs of the same circuit on 2026-12-24). The first run read every code exactly at every
+  corner. The second read the first conversion after reset as 0 at tt and 511 at ss_cold, with
+  every other code exact. Both runs had identical decks, netlists and cells, and the quiet runs
+  took the same 77,082 time points at tt, but the ripple runs took 78,615 and 77,258. So the
+  run that follows `alterparam` and `reset` in one ngspice start does not repeat. One suspect is
+  state that the cosimulated logic keeps across `reset`, while the reset input starts low with
+  no edge. The 100 mVpp runs and the ripplephase bench, which also reset between runs, read the
+  same codes in both CI runs. Not traced yet; the case stands in the pending list.
 
 ## Front end
 
