@@ -119,7 +119,9 @@ marked otherwise.
   run that follows `alterparam` and `reset` in one ngspice start does not repeat. One suspect is
   state that the cosimulated logic keeps across `reset`, while the reset input starts low with
   no edge. The 100 mVpp runs and the ripplephase bench, which also reset between runs, read the
-  same codes in both CI runs. Not traced yet; the case stands in the pending list.
+  same codes in both CI runs. Two more runs of the same bench at tt, side by side (`signoff sim
+  ... ripple200 --corner tt`), read every code exactly and took 78,615 points, as the first CI
+  run did. Not traced yet; the case stands in the pending list.
 
 ## Front end
 
