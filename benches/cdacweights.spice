@@ -11,126 +11,6 @@ cdac weights: the charge each driver group moves onto the held top plates
 .include spice/cdac.spice
 .include spice/wires_cdac.spice
 
-.param fmeas=1e6
-.csparam fmeas={fmeas}
-.csparam vdd_level={vdd}
-
-* SUPPLY AND REFERENCES
-xsupply vdd vss fixture_supply
-xrefp vrefp fixture_reference level={vrefp_level}
-xrefn vrefn fixture_reference level={vrefn_level}
-xvcm vcm fixture_reference level={vcm_level}
-
-* INPUTS AT VCM
-vinsrc insrc 0 {vcm_level}
-xinp insrc vinp fixture_input
-xinn insrc vinn fixture_input
-
-* TOP PLATES HELD AT VCM
-vholdp holdp 0 {vcm_level}
-rholdp holdp vtp 50
-vholdn holdn 0 {vcm_level}
-rholdn holdn vtn 50
-
-* CONTROLS
-* Every driver input from its own source through 100 ohm, so the control block can move one
-* group at a time. Sampling switches off, drivers on.
-.subckt weights_level out
-vsrc src 0 0
-rsrc src out 100
-.ends weights_level
-xsmpt smpt weights_level
-xsmpb smpb weights_level
-xden den weights_level
-xpa9 pa9 weights_level
-xpa8 pa8 weights_level
-xpa7 pa7 weights_level
-xpa6 pa6 weights_level
-xpa5 pa5 weights_level
-xpa4 pa4 weights_level
-xpa3 pa3 weights_level
-xpa2 pa2 weights_level
-xpb9 pb9 weights_level
-xpb8 pb8 weights_level
-xpb7 pb7 weights_level
-xpb6 pb6 weights_level
-xpb5 pb5 weights_level
-xpb4 pb4 weights_level
-xpb3 pb3 weights_level
-xpb2 pb2 weights_level
-xna9 na9 weights_level
-xna8 na8 weights_level
-xna7 na7 weights_level
-xna6 na6 weights_level
-xna5 na5 weights_level
-xna4 na4 weights_level
-xna3 na3 weights_level
-xna2 na2 weights_level
-xnb9 nb9 weights_level
-xnb8 nb8 weights_level
-xnb7 nb7 weights_level
-xnb6 nb6 weights_level
-xnb5 nb5 weights_level
-xnb4 nb4 weights_level
-xnb3 nb3 weights_level
-xnb2 nb2 weights_level
-xp1u p1u weights_level
-xp1d p1d weights_level
-
-* FRONT END AND CDAC
-xfront vinp vinn vtp vtn vcm smpt smpb
-+ bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
-+ bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ vdd vss frontend
-xfrontwires vinp vinn
-+ bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
-+ bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ vss wires_frontend
-xcdac vtp vtn
-+ bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
-+ bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ den pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2
-+ na9 na8 na7 na6 na5 na4 na3 na2 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2
-+ p1u p1d vrefp vrefn vcm vdd vss cdac
-xcdacwires vtp vtn
-+ bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
-+ bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
-+ vrefp vrefn vcm vss wires_cdac
-* comparator input
-cinp vtp vss 20f
-cinn vtn vss 20f
-
-.control
-set num_threads=1
-set numdgt=10
-shell rm -f weights.txt
-alter @v.xden.vsrc[dc] = $&vdd_level
-alter @v.xrefp.vsrc[acmag] = 1
-let omega = 2*pi*fmeas
-
-* SPLIT GROUPS
-* Group index, P driver and N driver, from C9a down to C2b.
-let index = 16
-foreach half a9 b9 a8 b8 a7 b7 a6 b6 a5 b5 a4 b4 a3 b3 a2 b2
-  alter @v.xp{$half}.vsrc[dc] = $&vdd_level
-  alter @v.xn{$half}.vsrc[dc] = $&vdd_level
-  ac lin 1 $&fmeas $&fmeas
-  let cp = imag(i(vholdp)/(v(bpp$&index) - v(vtp)))/omega
-  let cn = imag(i(vholdn)/(v(bpn$&index) - v(vtn)))/omega
-  echo "p $&index $&cp" >> weights.txt
-  echo "n $&index $&cn" >> weights.txt
-  destroy ac1
-  alter @v.xp{$half}.vsrc[dc] = 0
-  alter @v.xn{$half}.vsrc[dc] = 0
-  let index = index - 1
-end
-
-* C1
-* Only the P side moves, from VCM to VREFP or VREFN. The N side's C1 stays at VCM, so no
-* driver can step it.
-alter @v.xp1u.vsrc[dc] = $&vdd_level
-ac lin 1 $&fmeas $&fmeas
-let cp = imag(i(vholdp)/(v(bpp0) - v(vtp)))/omega
-echo "p 0 $&cp" >> weights.txt
-.endc
+.include benches/weights_setup.spice
+.include benches/weights_control.spice
 .end
