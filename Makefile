@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert layout layout-png test unit signoff crossings mismatch clean
+.PHONY: all netlists cosim convert logic layout layout-png test unit signoff crossings mismatch clean
 
 all: netlists cosim convert
 
@@ -39,6 +39,10 @@ convert: netlists cosim
 	signoff sim signoff/apusar.toml convert --corner tt
 	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
 		build/signoff/apusar.sim.convert/spec/convert/tt/codes.txt
+
+# LOGIC AROUND THE MODEL
+logic:
+	tclsh scripts/logic.tcl
 
 # LAYOUT
 # Magic goes on after an error in a script, so the GDS is removed first and checked after.
