@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert layout layout-png test unit signoff crossings mismatch clean
+.PHONY: all netlists cosim convert layout layout-png flow test unit signoff crossings mismatch clean
 
 all: netlists cosim convert
 
@@ -59,6 +59,10 @@ layout-png: build/layout/frontend.png
 build/layout/frontend.png: build/layout/frontend.gds scripts/layout_png.py
 	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS)
 	@test -s $@
+
+# LOGIC FLOW
+flow:
+	tclsh scripts/flow.tcl
 
 # TESTS
 test: unit signoff
