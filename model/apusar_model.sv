@@ -63,25 +63,24 @@ module apusar_model (
             while (!$feof(file)) begin
                 count = $fscanf(file, "%s %d %f\n", name, index, value);
                 if (count != 3) $fatal(1, "model: unreadable line in %s", path);
-                case (name)
-                    "vrefp":      vrefp = value;
-                    "vrefn":      vrefn = value;
-                    "vcm":        vcm = value;
-                    "cp":         cp[index] = value;
-                    "cn":         cn[index] = value;
-                    "cpar_p":     cpar_p = value;
-                    "cpar_n":     cpar_n = value;
-                    "tau_p":      tau_p[index] = value;
-                    "tau_n":      tau_n[index] = value;
-                    "tau_vdd":    tau_vdd = value;
-                    "vdd_fit":    vdd_fit = value;
-                    "offset":     offset = value;
-                    "offset_vdd": offset_vdd = value;
-                    "sigma_ktc":  sigma_ktc = value;
-                    "sigma_cmp":  sigma_cmp = value;
-                    "seed":       seed = $rtoi(value);
-                    default:      $fatal(1, "model: unknown parameter %s in %s", name, path);
-                endcase
+                // an if chain, because Icarus cannot take a case on strings
+                if (name == "vrefp") vrefp = value;
+                else if (name == "vrefn") vrefn = value;
+                else if (name == "vcm") vcm = value;
+                else if (name == "cp") cp[index] = value;
+                else if (name == "cn") cn[index] = value;
+                else if (name == "cpar_p") cpar_p = value;
+                else if (name == "cpar_n") cpar_n = value;
+                else if (name == "tau_p") tau_p[index] = value;
+                else if (name == "tau_n") tau_n[index] = value;
+                else if (name == "tau_vdd") tau_vdd = value;
+                else if (name == "vdd_fit") vdd_fit = value;
+                else if (name == "offset") offset = value;
+                else if (name == "offset_vdd") offset_vdd = value;
+                else if (name == "sigma_ktc") sigma_ktc = value;
+                else if (name == "sigma_cmp") sigma_cmp = value;
+                else if (name == "seed") seed = $rtoi(value);
+                else $fatal(1, "model: unknown parameter %s in %s", name, path);
             end
             $fclose(file);
         end
