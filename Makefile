@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert logic layout layout-png flow test unit signoff crossings mismatch clean
+.PHONY: all netlists cosim convert logic layout layout-png flow plots test unit signoff crossings mismatch clean
 
 all: netlists cosim convert
 
@@ -67,6 +67,11 @@ build/layout/frontend.png: build/layout/frontend.gds scripts/layout_png.py
 # LOGIC FLOW
 flow:
 	tclsh scripts/flow.tcl
+
+# DATASHEET PLOTS
+# From the benches' own outputs of the last signoff run of the macro; gnuplot draws them.
+plots:
+	tclsh scripts/plots.tcl build/signoff/apusar/spec doc
 
 # TESTS
 test: unit signoff

@@ -80,7 +80,10 @@ proc model::inline {path skip {depth 0}} {
     return $lines
 }
 
+# ngspice reads .spiceinit from the folder that it starts in, before any deck: one thread a
+# run, as in signoff's own runs.
 proc model::ngspice {folder deck} {
+    write [file join $folder .spiceinit] "set num_threads=1\n"
     write [file join $folder $deck.spice] [set ::model::decks($deck)]
     set log [file join $folder $deck.log]
     set here [pwd]
@@ -558,8 +561,11 @@ proc model::measure {folder full} {
     }
     set decks(parameters) [deck "apusar model parameters" $files]
 
-    # The offset comes from a second circuit in the same ngspice start, the comparator_offset
-    # bench as it is, so that the seed draws it as that bench does.
+    # The offset comes from the comparator_offset bench as it is, sourced as a second circuit in
+    # the same ngspice start. Its devices draw their mismatch after the first circuit's, so they
+    # are other devices of the same sample, and a seed gives another offset than that bench's.
+    # With both circuits in one deck, the first step of the search had not finished after 12
+    # minutes, against under 2 s a step for the comparator alone.
     if {$full} {
         variable root
         set body [inline [file join $root benches comparator_offset.spice] {}]
@@ -625,7 +631,10 @@ proc model::bench_agreement {folder} {
     set transistors [file join $folder transistors]
     file mkdir $transistors
     set body [inline [file join $root benches convert_quiet.spice] {spice/frontend.spice}]
-    set decks(transistors) [deck [lindex $body 0] {}][join [lrange $body 1 end] \n]\n.end\n
+    # The top plates and the clock are saved too, for the datasheet's residue plot.
+    set saves ".control\nsave v(xadc.vtp) v(xadc.vtn) v(clk)\n.endc\n"
+    set residue ".control\nlet residue = v(xadc.vtp) - v(xadc.vtn)\nwrdata residue.txt residue v(clk)\n.endc\n"
+    set decks(transistors) [deck [lindex $body 0] {}]$saves[join [lrange $body 1 end] \n]\n$residue.end\n
     ngspice $transistors transistors
     set model [read_conversions $model_codes model]
     set circuit [read_conversions [file join $transistors codes.txt] quiet]

@@ -1,0 +1,3 @@
+* child
+r1 a b 1k
+.end

@@ -1,0 +1,2 @@
+.subckt skipped a
+.ends

@@ -175,3 +175,27 @@ marked otherwise.
   configuration with sample rows runs all its samples. Nominal checks use the macro's own
   configuration.
 
+
+## Model
+
+- **The sampled noise from `.noise` read 88 uV where kT/C gives 41 uV.** A `.noise` of the top
+  plates with topsw closed on the driven array, integrated from 1 kHz to 100 GHz, kept rising
+  past 10 GHz (73.6 uV to 10 GHz, 88.3 uV to 100 GHz; tt, seed 1). It counts the drivers' own
+  noise on the bottom plates, which appears on the top plates through the MIM units but is not
+  frozen by smpt. Adding the decoupling made no difference. What smpt freezes is the charge of
+  each top-plate island, whose variance is kT times the island's total capacitance, so the model
+  takes kT/C of the measured totals, 41 uV differential at tt. The comparator noise stays a
+  `.noise` estimate of the preamp.
+- **The offset search ran beside the CDAC for minutes a step.** With the comparator and the
+  weights circuit in one deck, the first of 14 transients had not reached 20 ns of its 85 ns
+  after 12 minutes, because every 20 ps step also solved the whole CDAC with its drivers. The
+  offset bench is now sourced as a second circuit in the same ngspice start, and a whole sample
+  takes about 85 s.
+- **Icarus read no parameter and said so only in passing.** A `case` on a string variable
+  compiles, and at run time vvp printed `VVP ERROR` and went on with the design values. Codes of
+  the eight conversions came out 859 for 998 and 164 for 26. The loader is an `if` chain, and the
+  model script fails on any `error` or `fatal` in a simulator log.
+- **The model's sequencer never left X.** The testbench released reset at 20 ns, before the
+  first rising edge. The registers reset asynchronously on the falling edge of rst_n, and a
+  variable declared low has no such edge, so nothing was ever reset. Reset is now held over two
+  rising edges, as in the transistor benches.
