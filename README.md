@@ -83,6 +83,34 @@ On a machine with 2 cores the same work would take about 75 minutes. The charge 
 the latch needs stays at 1e-16, and the conversion decks take a 5 ns maximum step; the failures
 log records every try.
 
+## Model
+
+`model/apusar_model.sv` holds the analog equations on real numbers around `rtl/sar_ctrl.sv`
+itself, and Icarus runs it. At the falling edge of smpt each side samples its pin less the
+switch's lag, `vs = vin - tau(vin, vdd) * dvin/dt`. Once den is high each top plate sits at
+`VCM + sum(C_k (V_k - vs)) / C_total` plus half the sampled noise, with each group's bottom plate
+at the level its driver selects. At every rising edge the comparator decides
+`vtp - vtn + offset + offset_vdd (vdd - vdd_fit) + noise > 0`.
+
+Each sample measures the parameters in one ngspice start, on the extracted front end and the
+schematic blocks at the corner and seed (`scripts/model.tcl`, decks in `benches/`):
+
+| parameter | measured by |
+|---|---|
+| group capacitances `C_k` | the `cdacweights` circuit and its `.ac` loop, as that bench runs them |
+| top-plate totals, hence the parasitic | `.ac` from each hold source with the drivers holding |
+| sampled noise | kT/C of each side's total at the corner's temperature |
+| switch lag `tau` and its supply slope | a 10 mV input step while tracking at five levels and one higher supply; the area between pin and bottom plate, weighted by group |
+| comparator noise (estimate) | the preamp's `.noise`, referred to its input |
+| comparator offset | the `comparator_offset` bench, sourced as a second circuit |
+| offset supply slope | the preamp's operating point at two supplies |
+
+The benches `linearity` (static transfer by bisection on every transition, noises off), `sndr`
+(1024 coherent conversions at 497/1024 MHz, -1 dBFS, noises on) and `model` (the eight stepped
+conversions in the model and again on transistors, from the same command) print the model's rows.
+`logic` runs the self-checking testbench around the model with design values and the Icarus reset
+test of sar_ctrl.
+
 ## Drawn front end
 
 The sampling front end (both bootstrapped switches with their boost capacitors, and topsw with its
@@ -131,16 +159,20 @@ and its figures are in the results table above.
 ## Building and testing
 
 `make` netlists the xschem cells, builds the SAR logic with Verilator for ngspice's d_cosim, and
-runs the typical conversion, printing the eight codes. `make layout` draws the front end with
-Magic into `build/layout/frontend.gds`, and `make layout-png` renders it with KLayout. `make test`
+runs the typical conversion, printing the eight codes. `make logic` runs the logic's
+self-checking bench and reset test in Icarus, `make flow` the stock OpenROAD flow on sar_ctrl,
+and `make plots` draws the datasheet's curves from the last `signoff run` of the macro.
+`make layout` draws the front end with Magic into `build/layout/frontend.gds`, and
+`make layout-png` renders it with KLayout. `make test`
 runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
 `signoff run` on each configuration in `signoff/`. `make crossings` and `make mismatch` run the
 configurations in `corners/`. CI leaves them out because they take 13 and 82 CPU minutes, and the
 note "Corner crossings and mismatch" records their figures.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
-ngspice 45, xschem, Verilator, Magic, Tcl with tcllib, make and the sky130A PDK under
-`$PDK_ROOT`. KLayout is needed only for the picture.
+ngspice 45, xschem, Verilator, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, Tcl with tcllib, make and the sky130A PDK under `$PDK_ROOT`. KLayout and gnuplot
+are needed only for the pictures.
 `.ci/run` installs what Debian provides and checks for the rest. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that failed
 is listed in `signoff/pending`, which CI prints.
@@ -153,9 +185,11 @@ is listed in `signoff/pending`, which CI prints.
 | `layout/` | the Magic script that draws the front end |
 | `spice/` | levels above: frontend, cdac, comparator, decoupling, apusar, and the wire estimates |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper `sar_cosim.sv` |
-| `benches/` | ngspice testbenches and the shared board fixture |
-| `scripts/` | measurement code (code errors, SFDR, CDAC weights) and the layout picture |
+| `model/` | the real-number model, `apusar_model.sv`, around sar_ctrl |
+| `flow/` | OpenROAD flow configuration and constraints of sar_ctrl on sky130hd |
+| `benches/` | ngspice testbenches, the shared board fixture, and the SystemVerilog benches of the model and the logic |
+| `scripts/` | measurement code (code errors, SFDR, CDAC weights), the model's benches, the logic bench and flow scripts, and the plots |
 | `tests/` | tcltest cases for the measurement code, and the planted faults |
 | `signoff/` | the configurations of the macro and the front end, the locked limits and the open items |
 | `corners/` | crossing and mismatch configurations, run outside CI |
-| `doc/` | design review table, design failures, corner crossings and mismatch, and the front-end layout picture |
+| `doc/` | datasheet, design review table, design failures, corner crossings and mismatch, and the plots |

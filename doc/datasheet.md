@@ -1,0 +1,155 @@
+# apusar datasheet
+
+apusar is a 10-bit, 1 MS/s fully differential SAR ADC hard macro on SKY130 (sky130A, 1.8 V
+devices) for multiplexed ECG and PPG channels. The inputs are sampled on the bottom plates of a
+split capacitor DAC through bootstrapped NMOS switches while the top plates sit at VCM. The DAC
+switches single side fixed, with 512 MIM units of 2 x 2 um a side, so the comparator's common mode
+stays at VCM. A resistively loaded preamplifier drives a StrongARM latch with an SR latch behind
+it. The SAR logic is synchronous on a 16 MHz clock and takes sixteen cycles a conversion. There is
+no trim, and every figure here is untrimmed.
+
+Full scale is 2 Vpp differential around VCM = 0.9 V, so 1 LSB is 1.953 mV. The output code is
+offset binary, clamp(floor(Vd / LSB) + 512, 0, 1023) for Vd = VINP - VINN. VREFP (1.4 V), VREFN
+(0.4 V) and VCM (0.9 V) come from outside through real source impedances. The supply is 1.7 to
+1.9 V and the temperature -20 to 85 C.
+
+## Pins
+
+The analog core (`apusar`, SPICE) and the logic (`sar_ctrl`, SystemVerilog, placed and routed on
+sky130hd) are delivered as two views and joined at the macro's edge.
+
+| pin | direction | core or logic | function |
+|---|---|---|---|
+| vdd, vss | supply | both | 1.7 to 1.9 V |
+| vrefp, vrefn | input | core | references, 1.4 V and 0.4 V |
+| vcm | input | core | common mode, 0.9 V |
+| vinp, vinn | input | core | differential input, each 0.4 to 1.4 V |
+| clk | input | both | 16 MHz, 50 % duty; the comparator fires on every rising edge |
+| rst_n | input | logic | asynchronous reset, low active, to the hold-off state |
+| q, qb | output | core | comparator decision, held by the SR latch while clk is low |
+| smpt | logic to core | both | top-plate switches to VCM; its falling edge is the sampling instant |
+| smpb | logic to core | both | bootstrapped input switches |
+| den | logic to core | both | bottom-plate drivers enabled |
+| pa<9:2>, pb<9:2>, na<9:2>, nb<9:2> | logic to core | both | split-group drivers, 1 selects VREFP |
+| p1u, p1d | logic to core | both | P-side C1 to VREFP or VREFN; both low leaves it at VCM |
+| code<9:0> | output | logic | result, offset binary |
+| eoc | output | logic | high for c15, when code is new |
+
+## Timing
+
+A conversion takes sixteen cycles of the 16 MHz clock (62.5 ns each), c0 to c15. Each character
+below is a quarter cycle, high half first, and "decide" marks the rising edge at which the
+comparator decides each bit.
+
+```
+cycle  c0  c1  c2  c3  c4  c5  c6  c7  c8  c9  c10 c11 c12 c13 c14 c15
+clk    --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
+smpt   --------------__________________________________________________
+smpb   ----------------________________________________________________
+den    __________________--------------------------------------------__
+decide                     B10 B9  B8  B7  B6  B5  B4  B3  B2  B1
+eoc    ____________________________________________________________----
+```
+
+- Tracking starts at the rising edge of c0 and lasts 3.5 cycles (219 ns). The falling edge of smpt
+  in c3 is the sampling instant; smpb falls at the next rising edge.
+- den rises at the falling edge of c4 and the drivers apply the hold state: each split group's a
+  half at VREFP, its b half at VREFN and the P-side C1 at VCM.
+- The comparator decides at the rising edges of c5 to c14 (B10 to B1). The logic reads q at each
+  falling edge and moves that bit's drivers, so the array settles in the low half cycle.
+- code and eoc change at the rising edge of c15, and den falls at its falling edge, so the
+  drivers are off before c0 tracks again.
+- Reset holds smpt, smpb and den low, so the boost capacitors charge from VDD. The first
+  conversion starts at c0 after at least one cycle of reset.
+
+## Performance
+
+Every figure below is from the CI run @@RUN@@, `signoff run signoff/apusar.toml` and
+`signoff run signoff/frontend.toml`. Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with
+high resistance and capacitance; ff_hot is 1.9 V, 85 C with low. "Extracted" is the drawn front end
+(capacitance only) with every other block schematic and estimated wire loads; "schematic" has no
+drawn block; "model" is the real-number model with parameters that the same run measured on the
+extracted front end and schematic blocks at that corner and seed. A dash is a corner that the row
+does not name.
+
+@@TABLE@@
+
+The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
+over its own pole and referred to its input (@@CMPNOISE@@ uV rms at tt); the latch behind a gain of
+about 9 is left out. The sampled noise is kT/C of each side's measured top-plate total,
+@@KTC@@ uV rms differential at tt. Both are drawn from seeded Gaussians in the model.
+
+## Linearity and the MSB coding
+
+The DNL row is the worst over 20 fixed-seed mismatch samples at tt. Each sample measures its
+group capacitances by `.ac` on the front end and CDAC with the sample's mismatch, and the model
+finds every code transition by bisection with both noises off. The figures use the kit's
+combined library, which signoff loads, with a MIM unit sigma of 0.235 % for 2 x 2 um. The older
+ngspice library of the same kit gives 1.4 %. For 20 samples, the expected worst DNL is:
+
+| unit sigma | binary MSBs (this design) | three thermometer-coded MSBs |
+|---|---|---|
+| 0.235 % (combined library) | @@EXPB@@ LSB | @@EXPT@@ LSB |
+| 1.4 % (older ngspice library) | @@EXPBN@@ LSB | @@EXPTN@@ LSB |
+
+The measured worst is @@DNL@@ LSB. Binary MSBs meet the 0.6 LSB limit with the combined library's
+figure, with margin, so the thermometer decoder and its 7 extra drivers a side are not needed.
+Under the older library's figure the binary array would sit near 0.7 LSB.
+
+![DNL and INL of the worst sample](plot_linearity.png)
+
+## Dynamic performance
+
+![Output spectrum at the worst SNDR](plot_spectrum.png)
+
+![Sampler spectrum, extracted front end](plot_sampler.png)
+
+One conversion on transistors (code 512 at tt, from the model bench's transistor run): the top
+plates take the input's kick at c0, settle at VCM during tracking, and each decision halves the
+residue.
+
+![Top-plate residue of one conversion](plot_residue.png)
+
+## Comparator offset
+
+The comparator has no offset cancellation. Under mismatch its input-referred offset (bench
+`comparator_offset`, bisection to 19.5 uV, schematic) had a sigma of 1.51, 1.43 and 1.66 mV at tt,
+ss_cold and ff_hot over 20 samples, largest 4.1 mV (`make mismatch`, 2026-12-24). It shifts every
+code alike and is part of the offset error. In the CI run's SNDR samples, which measure each
+sample's offset on its own comparator, it lay between @@OFFMIN@@ and @@OFFMAX@@ mV.
+
+## Power
+
+Power from the supply and reference pins at tt, 27 C, 1 MS/s is @@POWER@@ uW on transistors with
+the extracted front end. By block, at tt:
+
+| block | power | source |
+|---|---|---|
+| bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt |
+| latch and its clock buffer | 5.1 uW (2.8 uA) | bench `comparator` at tt less the above |
+| drivers, boost, top-plate switches, references, leakage | @@REST@@ uW | `convert` power less the comparator |
+| SAR logic (sky130hd, routed) | @@LOGIC@@ uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
+
+The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
+leaves it out. With it the macro draws about @@TOTAL@@ uW, within the 400 uW limit.
+
+## Area
+
+The drawn front end (both bootstrapped switches with their boost capacitors and the top-plate
+switches) is 193.7 x 67.6 um, 13089 um2 (`signoff run signoff/frontend.toml`). The CDAC,
+drivers and comparator are not drawn yet. The routed logic has @@CELLS@@ cells with
+@@LOGICAREA@@ um2 of cell area.
+
+![Front-end layout](frontend_layout.png)
+
+## Stability and start-up
+
+No row of stability or start-up applies. The macro has no feedback amplifier: the preamp is open
+loop, and the latch regenerates only while clk is high. The bias is a poly resistor into a diode
+NMOS, not a self-biased loop, so it has a single operating point and no start-up state.
+
+## Plots
+
+`make plots` draws the four curves from the benches' own outputs of a `signoff run` of the
+macro (`scripts/plots.tcl`, with gnuplot), and `make layout-png` the layout. The ones above are
+from the run that the tables quote.
