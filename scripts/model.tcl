@@ -80,10 +80,14 @@ proc model::inline {path skip {depth 0}} {
     return $lines
 }
 
-# ngspice reads .spiceinit from the folder that it starts in, before any deck: one thread a
-# run, as in signoff's own runs.
+# ngspice reads .spiceinit from the folder that it starts in, before any deck. It takes the
+# kit's own init, whose compatibility mode sets how the kit's models read nf and W, as in
+# signoff's own runs, and one thread a run. Without that mode the fingered devices were modelled
+# otherwise, and at ff and 85 C BSIM4's parameter check stopped the run (failures log). A log
+# that does not name the mode fails.
 proc model::ngspice {folder deck} {
-    write [file join $folder .spiceinit] "set num_threads=1\n"
+    write [file join $folder .spiceinit] \
+        "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     write [file join $folder $deck.spice] [set ::model::decks($deck)]
     set log [file join $folder $deck.log]
     set here [pwd]
@@ -93,6 +97,9 @@ proc model::ngspice {folder deck} {
     set text [slurp $log]
     if {$status} {
         error "ngspice on $deck failed: $message; see $log"
+    }
+    if {![regexp {Compatibility modes selected: hs a} $text]} {
+        error "ngspice on $deck ran without the kit's compatibility mode; see $log"
     }
     foreach line [split $text \n] {
         if {[regexp {^\s*(ERROR|Error)\b} $line]} {

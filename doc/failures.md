@@ -199,3 +199,14 @@ marked otherwise.
   first rising edge. The registers reset asynchronously on the falling edge of rst_n, and a
   variable declared low has no such edge, so nothing was ever reset. Reset is now held over two
   rising edges, as in the transistor benches.
+- **The model's decks ran without the kit's compatibility mode, and failed at ff_hot.** The
+  first whole CI run with the model stopped every sample of `sndr` and the `model` bench at
+  ff_hot: BSIM4's parameter check found a negative mobility at 85 C in the ff bins of the
+  fingered drivers and latch devices, the `.ac` of the weights aborted, and the command failed on
+  an empty weights file. The model script writes a `.spiceinit` in its run folder to set one
+  thread, and that file took the place of the kit's init, so ngspice ran with no compatibility
+  mode ("No compatibility mode selected" in every log), unlike signoff's own runs ("hs a"). At tt
+  the group capacitances came out the same, so the earlier single runs did not show it, but the
+  switch, noise and offset figures of those runs came from devices modelled otherwise. The
+  `.spiceinit` now holds the kit's two lines as well, and the script fails on a log that does
+  not name the mode. With it the ff_hot weights equal those of `cdacweights` at ff_hot.
