@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. A second review of the plan added case S1. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
-the first whole circuit added F1 to F8. "The last whole CI run" is the later of the two runs that
-the results table of the README quotes, whose figures agree apart from the 200 mVpp ripple row.
-Its benches run the front end extracted from its layout and every other block as a schematic
+the first whole circuit added F1 to F8. "The last whole CI run" is the run that the results
+table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 5faee27 on
+2026-12-24. Its benches run the front end extracted from its layout and every other block as a schematic
 with estimated wire loads. Figures from before the layout are schematic.
 
 .. list-table::
@@ -41,8 +41,7 @@ with estimated wire loads. Figures from before the layout are schematic.
        supply term.
      - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 81.48, 74.74 and 84.87 dB at
        tt, ss_cold and ff_hot in the last whole CI run, extracted front end. The planted fault that
-       cuts the boost
-       capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
+       cuts the boost capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
        it fails at every corner.
    * - R4
@@ -86,7 +85,10 @@ with estimated wire loads. Figures from before the layout are schematic.
        for 300 uA of preamp.
      - minor
      - Budget restated; the preamp stays near 50 uA.
-     - Rows ``sndr`` and ``power`` (the model is not built yet).
+     - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
+       is 60.11, 60.27 and 59.88 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 205, 178 and 240 uV. Power is 107.95 uW at tt on
+       transistors with the extracted front end, and the routed logic adds 108 uW (flow).
    * - R9
      - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
        on-resistance spread cannot close.
@@ -98,8 +100,10 @@ with estimated wire loads. Figures from before the layout are schematic.
      - minor
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
-       whole runs of the first circuit, over the aim, and 22 and 23 minutes in the last two whole
-       CI runs (see F2). The model benches are not built yet.
+       whole runs of the first circuit, 22 and 23 minutes after F2, and 49 minutes (298 CPU
+       minutes) in the last whole CI run, which has the model. The model benches take about 65
+       CPU minutes, each sample one ngspice start. The aim of 30 minutes is missed and stands in
+       ``signoff/pending`` (see F2).
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -133,22 +137,30 @@ with estimated wire loads. Figures from before the layout are schematic.
        one-minute bench. A looser charge tolerance and fixture changes that cut more points moved
        printed figures and were not taken (failures log).
      - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 22 and 23 minutes of wall
-       time and 147 and 151 CPU minutes in the last two whole CI runs, within the 30-minute aim on
-       8 cores; about 75 minutes would be expected on 2 cores.
+       time and 147 and 151 CPU minutes in the two whole CI runs before the model, within the
+       30-minute aim on 8 cores. With the model and the logic flow the last whole CI run took 49
+       minutes and 298 CPU minutes, of which the 15 long decks took about 221. The aim is missed
+       and stands open as ``ci_time`` in ``signoff/pending``; on 2 cores the run would take about
+       150 minutes.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
      - minor
      - None to the design. The figures name the combined library, which signoff loads.
      - ``make mismatch`` (run of 2026-12-24, schematic with the extracted front end): the worst
-       DNL that the weights imply over 20 samples at tt is 0.110 LSB. The model's linearity row
-       and the datasheet's line for both libraries are not built yet.
+       DNL that the weights imply over 20 samples at tt is 0.110 LSB. Row ``dnl`` in the last
+       whole CI run (model, 20 samples at tt): 0.111 LSB, at code 512 of sample 4. The
+       ``linearity`` bench prints beside it the expected worst DNL of 20 samples, 0.117 LSB for
+       binary and 0.075 LSB for three thermometer-coded MSBs with the combined library, and
+       0.696 and 0.444 LSB with the older library. The datasheet gives both.
    * - F4
      - With mismatch, the comparator's input-referred offset is of the order of 1 to 2 mV.
      - minor
-     - Bench ``comparator_offset`` finds a sample's offset by bisection; the model is to take it.
+     - Bench ``comparator_offset`` finds a sample's offset by bisection, and each model sample
+       takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
-       largest 4.1 mV (schematic). The model benches are not built yet.
+       largest 4.1 mV (schematic). In the last whole CI run the 30 SNDR samples took offsets
+       from -4.11 to +2.37 mV, and row ``sndr`` held at 59.88 dB or more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.

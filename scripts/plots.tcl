@@ -35,7 +35,7 @@ proc plots::data {path rows} {
 
 proc plots::style {png title xlabel ylabel} {
     return [join [list \
-        "set terminal pngcairo size 720,400 font 'DejaVu Sans,10'" \
+        "set terminal pngcairo size 720,400 font 'DejaVu Sans,10' noenhanced" \
         "set output '$png'" \
         "set title '$title'" \
         "set xlabel '$xlabel'" \
@@ -119,7 +119,7 @@ proc plots::sndr {run out} {
     gnuplot "[style [file join $out plot_spectrum.png] "Output spectrum, model, 1024 points, 485.4 kHz at -1 dBFS ($where): SNDR [format %.2f $worst_sndr] dB" {frequency (kHz)} dBFS]
 set xrange \[0:500\]
 set yrange \[-130:0\]
-plot '$table' using 1:2 with impulses notitle
+plot '$table' using 1:2 with lines notitle
 "
     file delete $table
     return "spectrum: $where, SNDR [format %.2f $worst_sndr] dB"
@@ -144,7 +144,7 @@ proc plots::sampler {run out} {
     gnuplot "[style [file join $out plot_sampler.png] {Sampler spectrum, extracted front end, 64 samples of vtp - vtn, tt} {bin (fin in bin 31)} {dB below the carrier}]
 set xrange \[0:32\]
 set yrange \[-140:5\]
-plot '$table' using 1:2 with impulses lw 2 notitle
+plot '$table' using 1:(-140):(0):(\$2 + 140) with vectors nohead lw 2 notitle
 "
     file delete $table
     return "sampler: tt"
@@ -185,7 +185,7 @@ proc plots::residue {run out} {
     data $table $rows
     gnuplot "[style [file join $out plot_residue.png] {Top-plate residue vtp - vtn, first conversion (code 512), transistors, tt} {time from c0 (ns)} {mV}]
 set xrange \[0:1000\]
-set yrange \[-300:300\]
+set yrange \[-100:550\]
 set y2range \[-0.2:8\]
 set y2tics 0,2,2
 set ytics nomirror

@@ -21,67 +21,100 @@ trim.
 
 ## Results
 
-The figures below come from the last two whole CI runs, `.ci/run` on clean clones of the two
-commits before this text (2026-12-24, the second differing from the first in documents only):
-`signoff run signoff/apusar.toml` and
-`signoff run signoff/frontend.toml`, their `report.json` and the benches' logs. The front end is
-extracted from its layout (capacitance only) in every bench that instantiates it; every other
-block is schematic with estimated wire loads. The column "netlist" says which. Corners: tt is
-1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A
-dash is a corner that the row does not name. The model and the logic flow are not built yet, so
-their rows stand open in `signoff/pending`.
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 5faee27
+(2026-12-24, 17:48 to 18:38 UTC): `signoff run signoff/apusar.toml` and
+`signoff run signoff/frontend.toml`, both SIGNOFF PASS, their `report.json` and the benches'
+logs. The datasheet quotes the same run. "Extracted" is the front end extracted from its layout
+(capacitance only) with every other block schematic and estimated wire loads. "Schematic" has no
+drawn block. "Model" is the real-number model with the parameters that the same run measured on
+the extracted front end and schematic blocks at that corner and seed. Corners: tt is 1.8 V, 27 C;
+ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a
+corner that the row does not name. The logic rows name none, and the flow times its own slow and
+fast Liberty corners.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted front end | 0 | - | - |
-| conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted front end | 0 | 0 | 0 |
-| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted front end | 0 | 0 | 0 |
-| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple, first run / second run | <= 1 LSB | extracted front end | 0 / 512 | 0 / 1 | 0 / 0 |
-| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted front end | 0 | 0 | 0 |
-| power | mean power from supply and reference pins | <= 400 uW | extracted front end | 107.95 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | extracted front end | 110.99 | 89.60 | 111.59 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | extracted front end | 81.48 | 74.74 | 84.87 |
-| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted front end | 0.0011 | 0.0034 | 0.0012 |
-| comparator_decision | decision time at 0.98 mV | <= 8 ns | schematic | - | 0.81 | - |
+| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted | 0 | - | - |
+| conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted | 0 | 0 | 0 |
+| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
+| power | mean power from supply and reference pins | <= 400 uW | extracted | 107.95 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.99 | 89.60 | 111.59 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.48 | 74.74 | 84.87 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0011 | 0.0034 | 0.0012 |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
-| dnl, inl, missing_codes, sndr, model_agreement | model | see the specification | | not built yet | | |
-| logic_bench, logic_reset, logic slacks, logic_route | logic | see the specification | | not built yet | | |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.111 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.090 | - | - |
+| missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.11 | 60.27 | 59.88 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.11 | 60.27 | 59.88 |
+| model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
+| logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
+| logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
+| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.712 | | |
+| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.205 | | |
+| logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
+| logic_power (stretch) | logic power at 16 MHz, uW | no limit | routed, sky130hd | 108 | | |
 
-The same runs print, beside the rows (convert bench, quiet run unless named):
+All four planted faults were caught in the same run. `c8_unit_in_c7` failed the DNL row at
+1.056 LSB (sample 9), `c1_reversed` the logic bench with 539 errors, `boost_quarter` the row
+`boost_ratio` at 0.602 to 0.657, and `strap_swap` LVS.
+
+The same run prints, beside the rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| worst reference error at the compare instants, LSB | 0.049 | 0.053 | 0.045 |
-| `bp<0>` against VINP as smpt falls, LSB | 0.012 | 0.020 | 0.029 |
-| power at the corner, uW | 107.95 | 89.08 | 139.87 |
+| comparator noise, preamp `.noise` estimate, nominal devices, uV rms | 205 | 178 | 240 |
+| sampled noise, kT/C of the measured top-plate totals, uV rms | 41.1 | 34.4 | 49.6 |
+| switch lag, weighted by group, nominal devices, ps | 162 | 210 | 129 |
+| comparator offset over the 10 SNDR samples, mV | -3.58 to +2.18 | -3.31 to +2.04 | -4.11 to +2.37 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.049 | 0.053 | 0.045 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.012 | 0.020 | 0.029 |
+| power at the corner (`convert`), uW | 107.95 | 89.08 | 139.87 |
 | peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.863 | 1.763 | 1.963 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.815 | 2.018 |
+| expected worst DNL of 20 samples, binary MSBs, combined and older ngspice library, LSB | 0.117, 0.696 | | |
+| the same with three thermometer-coded MSBs, LSB | 0.075, 0.444 | | |
 
-Every other figure was the same in both runs. The eight inputs are codes 512, 998, 26, 767, 256,
-640, 133 and 885 at their code centres, the first from reset and -0.95 FS right after +0.95 FS.
-At every corner every code reads exactly, quiet and under 100 mVpp of ripple, in both runs.
-Under 200 mVpp the first run read every code exactly too. The second run read the first
-conversion after reset as 0 at tt and 511 at ss_cold, with every other code exact. The deck,
-netlists and cells were identical, and the quiet runs took the same number of time points, so
-the 200 mVpp run is not reproducible from one run to the next. The cause is not traced (see the
-failures log), and the case stands in `signoff/pending`. Before the wire estimate followed the routing rule,
-512 read 513 and 640 read 641 at every corner (see the failures log).
+The eight inputs of `convert` are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code
+centres, the first from reset and -0.95 FS right after +0.95 FS. At every corner every code read
+exactly, quiet and under 100 mVpp of ripple. Under 200 mVpp this run also read every code
+exactly, as did the first of the two runs before the model. The second of those read the first
+conversion after reset as 0 at tt and 511 at ss_cold on the same circuit, and the cause is not
+traced (see the failures log), so the case stands in `signoff/pending`. Before the wire estimate
+followed the routing rule, 512 read 513 and 640 read 641 at every corner (see the failures log).
 
 The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic (the last whole CI run before
 the layout) to 89.6 dB with the front end extracted, and its ripple figure from 79.7 to 74.7 dB.
 Both keep a margin of 8.7 dB or more. The cause of the larger drop at the cold corner is not
 traced yet; the extracted boost ratio is 0.885 there, higher than at tt.
 
+The first whole CI run with the model, on the commit before 5faee27, failed: at ff_hot the
+model's own ngspice runs had no compatibility mode and stopped in BSIM4's parameter check. Its
+other figures were those above, apart from the model's, which the fix moved (see the failures
+log).
+
 ### CI time
 
-`.ci/run` prints the wall and CPU time of `make test`. In the two runs above it took 1376 s and
-1392 s (22 and 23 minutes) on this machine's 8 cores, and 8828 s and 9081 s (147 and 151
-minutes) of CPU, within the specification's aim of 30 minutes. The last three runs before the
-layout spread by 1.6x (32 to 51 minutes for about 200 CPU minutes). The 15 long decks (convert, ripple200, ripplephase,
-sampler and sampler_ripple at three corners) take nearly all of the CPU, 7 to 15 minutes each.
-On a machine with 2 cores the same work would take about 75 minutes. The charge tolerance that
-the latch needs stays at 1e-16, and the conversion decks take a 5 ns maximum step; the failures
-log records every try.
+`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 2987 s (49
+minutes) on this machine's 8 cores and 17897 s (298 minutes) of CPU. That is over the
+specification's aim of 30 minutes and within CI's hard limit of 120, and the row `ci_time` of
+`signoff/pending` keeps it open. By the run folders' times, the 15 long decks (convert,
+ripple200, ripplephase, sampler and sampler_ripple at three corners) took about 221 CPU minutes,
+11 to 19 minutes each, and the model benches about 65: `sndr` 29 (30 samples), `model` 27 (three
+transistor runs of about 9 minutes with their parameters) and `linearity` 9 (20 samples). The
+logic bench, the flow, the short benches and the four faults took about 6. With 298 CPU minutes
+on 8 cores no schedule ends under 37 minutes, so the aim needs fewer CPU minutes, not more
+parallel runs. On a machine with 2 cores the same work would take about 150 minutes, over the hard
+limit.
+
+Before the model, two runs took 22 and 23 minutes for 147 and 151 CPU minutes. The failed run
+before this one took 43 minutes, without `model` and `sndr` at ff_hot and without the front end's
+configuration. The charge tolerance that the latch needs stays at 1e-16, and the conversion decks
+take a 5 ns maximum step. The failures log records every try to cut points, and the tries that
+moved printed figures were not taken.
 
 ## Model
 
@@ -136,7 +169,7 @@ one row, `boost_ratio`, the boosted gate above the input as smpt falls over the 
 faults must be caught at every corner: `boost_quarter` cuts both boost capacitor halves to a
 quarter in the schematic and the layout script alike, and `strap_swap` exchanges the P straps of
 segments 10 and 11. The figures below are extracted, from `signoff run signoff/frontend.toml` in
-the two CI runs that the results quote, which read the same figures.
+the CI run that the results quote.
 
 | check or row | limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

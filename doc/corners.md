@@ -159,7 +159,11 @@ samples at tt, in LSB:
 
 The worst DNL that the weights imply is 0.110 LSB (sample 4), against the specification's
 0.6 LSB for the model's DNL, which the row `cdac_weights_mismatch` holds in every sample. The
-weights are the transistor figure that the model's linearity rows will take.
+model's `linearity` bench takes the same weights in each sample. In the whole CI run of commit
+5faee27 its DNL over all 1024 codes read 0.1108 LSB for sample 4 and 0.0903 for sample 1, within
+0.0004 LSB of the figures above (model, parameters from the extracted front end and schematic
+blocks). The same run's SNDR samples at tt found offsets of -0.049 and 1.377 mV for samples 1
+and 2, as this bench does.
 
 The quiet sampler over 3 samples at tt (bench `sampler`, 64 coherent samples at -1 dBFS) held the
 specification's 66 dB with a wide margin. The mean of `vtp - vtn` over the 64 samples, where the

@@ -64,7 +64,7 @@ eoc    ____________________________________________________________----
 
 ## Performance
 
-Every figure below is from the CI run @@RUN@@, `signoff run signoff/apusar.toml` and
+Every figure below is from the CI run of 2026-12-24, 17:48 to 18:38 UTC (`.ci/run` on a clean clone of commit 5faee27, SIGNOFF PASS for both configurations), `signoff run signoff/apusar.toml` and
 `signoff run signoff/frontend.toml`. Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with
 high resistance and capacitance; ff_hot is 1.9 V, 85 C with low. "Extracted" is the drawn front end
 (capacitance only) with every other block schematic and estimated wire loads; "schematic" has no
@@ -72,12 +72,47 @@ drawn block; "model" is the real-number model with parameters that the same run 
 extracted front end and schematic blocks at that corner and seed. A dash is a corner that the row
 does not name.
 
-@@TABLE@@
+| row | figure | limit | netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted | 0 | - | - |
+| conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted | 0 | 0 | 0 |
+| ripple | worst code shift under 100 mVpp supply ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple_200mv (stretch) | the same under 200 mVpp, not repeatable (see below) | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
+| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 107.95 uW | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | extracted | 110.99 dB | 89.60 dB | 111.59 dB |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | extracted | 81.48 dB | 74.74 dB | 84.87 dB |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0011 | 0.0034 | 0.0012 |
+| comparator_decision | decision time at 0.98 mV | <= 8 ns | schematic | - | 0.81 ns | - |
+| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.111 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.090 | - | - |
+| missing_codes | missing codes in 20 mismatch samples | 0 | model | 0 | - | - |
+| sndr | worst SNDR of 10 mismatch samples, -1 dBFS at 485.4 kHz | >= 57 dB | model | 60.11 dB | 60.27 dB | 59.88 dB |
+| sndr_59db (stretch) | the same | >= 59 dB | model | 60.11 dB | 60.27 dB | 59.88 dB |
+| model_agreement | worst code difference, model against transistors, eight conversions | <= 1 LSB | model and extracted | 0 | 0 | 0 |
+| logic_bench | self-checking bench failures around the model | 0 | RTL in Icarus | 0 | | |
+| logic_reset | outputs X or Z after reset | 0 | RTL in Icarus | 0 | | |
+| logic_setup_slack | worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | routed sky130hd | 1.712 ns | | |
+| logic_hold_slack | worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | routed sky130hd | 0.205 ns | | |
+| logic_route | detailed routing violations | 0 | routed sky130hd | 0 | | |
+| logic_power (stretch) | logic power at 16 MHz, typical Liberty | no limit | routed sky130hd | 108 uW | | |
+
+The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners,
+and its figures stand in the tt column. Both planted faults of the macro's configuration were
+caught in the same run: `c8_unit_in_c7` failed the DNL row (1.056 LSB in sample 9) and
+`c1_reversed` the logic bench (539 errors). The front end's two faults failed `boost_ratio`
+(0.602 to 0.657) and LVS.
+
+Every code read exactly at every corner, quiet and under 100 mVpp of ripple. The 200 mVpp row read 0 LSB at
+every corner in this run and in an earlier one, but in a run between them, on the same circuit,
+the first conversion after reset read 0 for 512 at tt and 511 for 512 at ss_cold. The cause is
+not traced, so the row stands open in `signoff/pending` however this run read it.
 
 The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
-over its own pole and referred to its input (@@CMPNOISE@@ uV rms at tt); the latch behind a gain of
-about 9 is left out. The sampled noise is kT/C of each side's measured top-plate total,
-@@KTC@@ uV rms differential at tt. Both are drawn from seeded Gaussians in the model.
+over its own pole and referred to its input. It is 205, 178 and 240 uV rms at tt, ss_cold and
+ff_hot with nominal devices (bench `model`). The latch behind a gain of about 9 is left out. The sampled noise is kT/C of each side's measured top-plate total,
+41.1, 34.4 and 49.6 uV rms differential at tt, ss_cold and ff_hot. Both are drawn from seeded Gaussians in the model.
 
 ## Linearity and the MSB coding
 
@@ -89,10 +124,10 @@ ngspice library of the same kit gives 1.4 %. For 20 samples, the expected worst 
 
 | unit sigma | binary MSBs (this design) | three thermometer-coded MSBs |
 |---|---|---|
-| 0.235 % (combined library) | @@EXPB@@ LSB | @@EXPT@@ LSB |
-| 1.4 % (older ngspice library) | @@EXPBN@@ LSB | @@EXPTN@@ LSB |
+| 0.235 % (combined library) | 0.117 LSB | 0.075 LSB |
+| 1.4 % (older ngspice library) | 0.696 LSB | 0.444 LSB |
 
-The measured worst is @@DNL@@ LSB. Binary MSBs meet the 0.6 LSB limit with the combined library's
+The measured worst is 0.111 LSB. Binary MSBs meet the 0.6 LSB limit with the combined library's
 figure, with margin, so the thermometer decoder and its 7 extra drivers a side are not needed.
 Under the older library's figure the binary array would sit near 0.7 LSB.
 
@@ -100,13 +135,20 @@ Under the older library's figure the binary array would sit near 0.7 LSB.
 
 ## Dynamic performance
 
+The worst SNDR is 59.88 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+noise is highest. The least at tt and ss_cold is 60.11 and 60.27 dB. Quantisation alone gives
+60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.2 to 1.1 dB
+over the 30 samples. The model run that the
+plot shows is sample 1 at ff_hot, 1024 coherent conversions at 497/1024 MHz.
+
 ![Output spectrum at the worst SNDR](plot_spectrum.png)
 
 ![Sampler spectrum, extracted front end](plot_sampler.png)
 
-One conversion on transistors (code 512 at tt, from the model bench's transistor run): the top
-plates take the input's kick at c0, settle at VCM during tracking, and each decision halves the
-residue.
+One conversion on transistors (code 512 at tt, from the model bench's transistor run). The
+difference of the top plates stays at zero while they track at VCM and while the hold state is
+applied. The MSB decision at c5 moves it by about 475 mV, half of full scale less the top-plate
+parasitic, and each later decision halves it. When den falls in c15 the drivers release.
 
 ![Top-plate residue of one conversion](plot_residue.png)
 
@@ -116,29 +158,29 @@ The comparator has no offset cancellation. Under mismatch its input-referred off
 `comparator_offset`, bisection to 19.5 uV, schematic) had a sigma of 1.51, 1.43 and 1.66 mV at tt,
 ss_cold and ff_hot over 20 samples, largest 4.1 mV (`make mismatch`, 2026-12-24). It shifts every
 code alike and is part of the offset error. In the CI run's SNDR samples, which measure each
-sample's offset on its own comparator, it lay between @@OFFMIN@@ and @@OFFMAX@@ mV.
+sample's offset on its own comparator, it lay between -4.11 and +2.37 mV.
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s is @@POWER@@ uW on transistors with
+Power from the supply and reference pins at tt, 27 C, 1 MS/s is 107.95 uW on transistors with
 the extracted front end. By block, at tt:
 
 | block | power | source |
 |---|---|---|
 | bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt |
 | latch and its clock buffer | 5.1 uW (2.8 uA) | bench `comparator` at tt less the above |
-| drivers, boost, top-plate switches, references, leakage | @@REST@@ uW | `convert` power less the comparator |
-| SAR logic (sky130hd, routed) | @@LOGIC@@ uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
+| drivers, boost, top-plate switches, references, leakage | 15.5 uW | `convert` power less the comparator |
+| SAR logic (sky130hd, routed) | 108 uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
 
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
-leaves it out. With it the macro draws about @@TOTAL@@ uW, within the 400 uW limit.
+leaves it out. With it the macro draws about 216 uW, within the 400 uW limit.
 
 ## Area
 
 The drawn front end (both bootstrapped switches with their boost capacitors and the top-plate
 switches) is 193.7 x 67.6 um, 13089 um2 (`signoff run signoff/frontend.toml`). The CDAC,
-drivers and comparator are not drawn yet. The routed logic has @@CELLS@@ cells with
-@@LOGICAREA@@ um2 of cell area.
+drivers and comparator are not drawn yet. The routed logic has 325 cells with
+3402 um2 of cell area.
 
 ![Front-end layout](frontend_layout.png)
 
