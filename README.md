@@ -32,6 +32,11 @@ ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and 
 corner that the row does not name. The logic rows name none, and the flow times its own slow and
 fast Liberty corners.
 
+A second whole CI run, on a clean clone of commit 467f8f1 (19:08 to 19:52 UTC), which changes
+only documents, the pending list and the plot script, gave SIGNOFF PASS for both configurations
+again. Every figure of both configurations repeated exactly, apart from the stretch row
+`ripple_200mv`, which read 512, 1 and 0 LSB (see below).
+
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted | 0 | - | - |
@@ -80,10 +85,12 @@ The same run prints, beside the rows:
 
 The eight inputs of `convert` are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code
 centres, the first from reset and -0.95 FS right after +0.95 FS. At every corner every code read
-exactly, quiet and under 100 mVpp of ripple. Under 200 mVpp this run also read every code
-exactly, as did the first of the two runs before the model. The second of those read the first
-conversion after reset as 0 at tt and 511 at ss_cold on the same circuit, and the cause is not
-traced (see the failures log), so the case stands in `signoff/pending`. Before the wire estimate
+exactly, quiet and under 100 mVpp of ripple, in both runs. Under 200 mVpp the run above read
+every code exactly, as did the first of the two runs before the model. The second of those and
+the second run here read the first conversion after reset as 0 at tt and 511 at ss_cold, on the
+same circuit and the same deck, so the 200 mVpp run does not repeat from one start of ngspice to
+the next. The cause is not traced (see the failures log), and the case stands in
+`signoff/pending`. Before the wire estimate
 followed the routing rule, 512 read 513 and 640 read 641 at every corner (see the failures log).
 
 The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic (the last whole CI run before
@@ -99,7 +106,8 @@ log).
 ### CI time
 
 `.ci/run` prints the wall and CPU time of `make test`. In the run above it took 2987 s (49
-minutes) on this machine's 8 cores and 17897 s (298 minutes) of CPU. That is over the
+minutes) on this machine's 8 cores and 17897 s (298 minutes) of CPU, and in the second run 2644 s
+(44 minutes) and 16059 s (267 minutes). That is over the
 specification's aim of 30 minutes and within CI's hard limit of 120, and the row `ci_time` of
 `signoff/pending` keeps it open. By the run folders' times, the 15 long decks (convert,
 ripple200, ripplephase, sampler and sampler_ripple at three corners) took about 221 CPU minutes,

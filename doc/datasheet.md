@@ -24,14 +24,14 @@ sky130hd) are delivered as two views and joined at the macro's edge.
 | vrefp, vrefn | input | core | references, 1.4 V and 0.4 V |
 | vcm | input | core | common mode, 0.9 V |
 | vinp, vinn | input | core | differential input, each 0.4 to 1.4 V |
-| clk | input | both | 16 MHz, 50 % duty; the comparator fires on every rising edge |
+| clk | input | both | 16 MHz, 50 % duty, the comparator fires on every rising edge |
 | rst_n | input | logic | asynchronous reset, low active, to the hold-off state |
 | q, qb | output | core | comparator decision, held by the SR latch while clk is low |
-| smpt | logic to core | both | top-plate switches to VCM; its falling edge is the sampling instant |
+| smpt | logic to core | both | top-plate switches to VCM, falling edge is the sampling instant |
 | smpb | logic to core | both | bootstrapped input switches |
 | den | logic to core | both | bottom-plate drivers enabled |
 | pa<9:2>, pb<9:2>, na<9:2>, nb<9:2> | logic to core | both | split-group drivers, 1 selects VREFP |
-| p1u, p1d | logic to core | both | P-side C1 to VREFP or VREFN; both low leaves it at VCM |
+| p1u, p1d | logic to core | both | P-side C1 to VREFP or VREFN, both low leave it at VCM |
 | code<9:0> | output | logic | result, offset binary |
 | eoc | output | logic | high for c15, when code is new |
 
@@ -52,7 +52,7 @@ eoc    ____________________________________________________________----
 ```
 
 - Tracking starts at the rising edge of c0 and lasts 3.5 cycles (219 ns). The falling edge of smpt
-  in c3 is the sampling instant; smpb falls at the next rising edge.
+  in c3 is the sampling instant, and smpb falls at the next rising edge.
 - den rises at the falling edge of c4 and the drivers apply the hold state: each split group's a
   half at VREFP, its b half at VREFN and the P-side C1 at VCM.
 - The comparator decides at the rising edges of c5 to c14 (B10 to B1). The logic reads q at each
@@ -64,13 +64,18 @@ eoc    ____________________________________________________________----
 
 ## Performance
 
-Every figure below is from the CI run of 2026-12-24, 17:48 to 18:38 UTC (`.ci/run` on a clean clone of commit 5faee27, SIGNOFF PASS for both configurations), `signoff run signoff/apusar.toml` and
-`signoff run signoff/frontend.toml`. Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with
-high resistance and capacitance; ff_hot is 1.9 V, 85 C with low. "Extracted" is the drawn front end
-(capacitance only) with every other block schematic and estimated wire loads; "schematic" has no
-drawn block; "model" is the real-number model with parameters that the same run measured on the
-extracted front end and schematic blocks at that corner and seed. A dash is a corner that the row
-does not name.
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 5faee27 on
+2026-12-24 from 17:48 to 18:38 UTC: `signoff run signoff/apusar.toml` and
+`signoff run signoff/frontend.toml`, both SIGNOFF PASS. The corners:
+
+- tt is 1.8 V and 27 C.
+- ss_cold is 1.7 V and -20 C with high resistance and capacitance.
+- ff_hot is 1.9 V and 85 C with low resistance and capacitance.
+
+"Extracted" is the drawn front end (capacitance only) with every other block schematic and
+estimated wire loads. "Schematic" has no drawn block. "Model" is the real-number model with
+parameters that the same run measured on the extracted front end and schematic blocks at that
+corner and seed. A dash is a corner that the row does not name.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -104,10 +109,12 @@ caught in the same run: `c8_unit_in_c7` failed the DNL row (1.056 LSB in sample 
 `c1_reversed` the logic bench (539 errors). The front end's two faults failed `boost_ratio`
 (0.602 to 0.657) and LVS.
 
-Every code read exactly at every corner, quiet and under 100 mVpp of ripple. The 200 mVpp row read 0 LSB at
-every corner in this run and in an earlier one, but in a run between them, on the same circuit,
-the first conversion after reset read 0 for 512 at tt and 511 for 512 at ss_cold. The cause is
-not traced, so the row stands open in `signoff/pending` however this run read it.
+Every code read exactly at every corner, quiet and under 100 mVpp of ripple. The 200 mVpp row
+read 0 LSB at every corner in this run and in one before the model. In two other runs on the same
+circuit, one of them the second CI run on the documents of this datasheet (commit 467f8f1), the
+first conversion after reset read 0 for 512 at tt and 511 for 512 at ss_cold. The cause is not
+traced, so the row stands open in `signoff/pending` however a run reads it. That second run
+repeated every other figure of this table exactly.
 
 The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
 over its own pole and referred to its input. It is 205, 178 and 240 uV rms at tt, ss_cold and

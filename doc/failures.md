@@ -122,6 +122,14 @@ marked otherwise.
   same codes in both CI runs. Two more runs of the same bench at tt, side by side (`signoff sim
   ... ripple200 --corner tt`), read every code exactly and took 78,615 points, as the first CI
   run did. Not traced yet; the case stands in the pending list.
+  Two more whole CI runs with the model repeated the pattern: the run of commit 5faee27 read every
+  code exactly, and the run of 467f8f1, a change of documents only, read 0 at tt and 511 at
+  ss_cold again, with 77,258 points in the tt ripple run against 78,615. The tt deck of that
+  failing run was replayed three times, side by side, with the same `run.sp`, cells and kit init
+  (and once with the other clone's logic library). All three read every code exactly and took
+  78,615 points. So the same deck fails only inside some whole CI runs, both times with all 8
+  cores busy, and never alone. A cause that depends on the machine's load, such as the exchange
+  between ngspice and the cosimulated logic across `reset`, fits this but is not shown.
 
 ## Front end
 
