@@ -35,7 +35,8 @@ build/cosim/sar_cosim.so: $(RTL)
 	@test -s $@
 
 # TYPICAL CONVERSION
-convert: netlists cosim
+# The macro's configuration simulates every drawn cell from its layout, so the GDS comes first.
+convert: netlists cosim layout
 	signoff sim signoff/apusar.toml convert --corner tt
 	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
 		build/signoff/apusar.sim.convert/spec/convert/tt/codes.txt
