@@ -159,13 +159,31 @@ parasitic, and each later decision halves it. When den falls in c15 the drivers 
 
 ![Top-plate residue of one conversion](plot_residue.png)
 
-## Comparator offset
+## Offset error
 
-The comparator has no offset cancellation. Under mismatch its input-referred offset (bench
-`comparator_offset`, bisection to 19.5 uV, schematic) had a sigma of 1.51, 1.43 and 1.66 mV at tt,
-ss_cold and ff_hot over 20 samples, largest 4.1 mV (`make mismatch`, 2026-12-24). It shifts every
-code alike and is part of the offset error. In the CI run's SNDR samples, which measure each
+The comparator has no offset cancellation, so its input-referred offset is the macro's offset
+error. Offset moves every code of a part alike and leaves DNL, INL and SNDR as they are. The
+specification holds its conversion rows on nominal devices and has no offset row, so the figures
+below gate nothing.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| offset sigma, 20 mismatch samples | 1.511 mV (0.77 LSB) | 1.433 mV (0.73 LSB) | 1.660 mV (0.85 LSB) |
+| largest offset of the same samples | 3.584 mV (1.84 LSB) | 3.311 mV (1.70 LSB) | 4.111 mV (2.10 LSB) |
+| mean of the same samples | -0.326 mV (-0.17 LSB) | -0.309 mV (-0.16 LSB) | -0.351 mV (-0.18 LSB) |
+
+These come from the bench `comparator_offset` (schematic comparator with its wire loads,
+bisection to 19.5 uV) in `make mismatch` on 2026-12-24 at 06:28 UTC, seeds 1 to 20. On nominal
+devices it reads within 0.010 mV of zero. In the CI run's SNDR samples, which measure each
 sample's offset on its own comparator, it lay between -4.11 and +2.37 mV.
+
+The same `make mismatch` run converted the eight stepped inputs on transistors in three samples
+at tt (bench `convert_quiet`). Sample 1 read every code 1 LSB low, sample 3 read every code
+exactly, and sample 2 read every code 3 LSB low. Sample 2 would need +4.9 to +6.8 mV of offset,
+beyond the largest of the 60 offset samples above, and its cause is not traced (see the note on
+corner crossings and mismatch). With the sigma and mean at tt, about 6 % of parts have an offset
+beyond 1.5 LSB and would read a code centre more than 1 LSB off. Offset storage on the preamp's output would remove most of it, at the
+cost of a storage phase in the sixteen cycles; it is a later option and not built.
 
 ## Power
 
