@@ -23,6 +23,7 @@ C {devices/iopin.sym} 0 260 0 0 {name=p14 lab=bp3}
 C {devices/iopin.sym} 0 290 0 0 {name=p15 lab=bp2}
 C {devices/iopin.sym} 0 320 0 0 {name=p16 lab=bp1}
 C {devices/iopin.sym} 0 350 0 0 {name=p17 lab=bp0}
+C {devices/iopin.sym} 0 380 0 0 {name=p18 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C16[127:0] model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 300 -30 1 0 {name=lt16 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 300 30 3 0 {name=lb16 sig_type=std_logic lab=bp16}
