@@ -10,6 +10,7 @@ carray weights: the charge each group of the drawn array moves onto its held top
 .param fmeas=1e6
 .csparam fmeas={fmeas}
 .csparam vrefp_level={vrefp_level}
+.csparam vrefn_level={vrefn_level}
 
 * TOP PLATE HELD AT VCM
 vhold hold 0 {vcm_level}

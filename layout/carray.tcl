@@ -19,11 +19,11 @@ set pitch_x 780
 set pitch_y 720
 set ring_gap 200                        ;# extra room above and below for the top-plate buses
 set mim_keepout 268                     ;# unrelated metal 3 to capm (capm.11)
-set strip_half 80                       ;# metal 4 column strips, 0.8 um
+set strip_half 60                       ;# metal 4 column strips, 0.6 um
 set bus_half 80                         ;# metal 4 buses, 0.8 um
-set track_half 20                       ;# metal 2 tracks, 0.2 um
+set track_half 14                       ;# metal 2 tracks, 0.14 um
 set via_x 252                           ;# via2 and dummy via3 from the capm centre
-set slots {-200 -120 -40 40 120 200}    ;# track centres from the row centre
+set slots {-148 -74 0 74 148}           ;# track centres from the row centre
 set collector_pitch 100
 
 # Plate of the unit after trimming, from the capm centre
@@ -90,10 +90,10 @@ set capm_offset 146                     ;# capm centre of the generated cell at 
 # the point mirror, so every group of two or more units has its centroid at the array centre.
 # The end columns of rows 8 to 15 are spare dummies.
 set upper_rows {
-    12 {3 1 4 1 7 4 12 12}
-    13 {5 2 6 2 8 4 9 8 12 4}
-    14 {10 4 11 8 13 8}
-    15 {10 4 11 8 14 8}
+    12 {3 1 4 1 12 16}
+    13 {5 2 6 2 7 4 8 4 9 8}
+    14 {10 8 11 12}
+    15 {11 4 13 8 14 8}
     16 {16 8 15 8 14 3 13 3}
     17 {16 8 15 8 14 3 13 3}
     18 {16 8 15 8 14 3 13 3}
@@ -141,7 +141,11 @@ foreach {r counts} $upper_rows {
     set total 0
     foreach {group count} $counts { incr total $count }
     if {$total != [llength $free]} { error "row $r: $total units for [llength $free] places" }
-    foreach c $free group [spread $counts $total] {
+    # Each row starts its pattern further along, so no column holds a single group.
+    set order [spread $counts $total]
+    set shift [expr {$r * 5 % $total}]
+    set order [concat [lrange $order $shift end] [lrange $order 0 [expr {$shift - 1}]]]
+    foreach c $free group $order {
         dict set group_at [list $c $r] $group
         dict set group_at [list [expr {$columns - 1 - $c}] [expr {$rows - 1 - $r}]] $group
     }
@@ -188,8 +192,10 @@ foreach dummy $dummies {
 }
 
 # BOTTOM-PLATE TRACKS
-# Each row has a metal 2 track under its plates for every group in it, and all tracks leave
-# to the left. Each unit's via2 sits on its plate beside the capm, over its group's track.
+# Each row has a metal 1 track under its plates for every group in it, and all tracks leave
+# to the left. Each unit's via2 sits on its plate beside the capm, and via1 beside it drops to
+# its group's track. A metal 2 sheet on vss covers the tracks of each row, with a hole at each
+# unit's landing: between the plates a track would otherwise see the neighbouring top plates.
 set ring_left [expr {-$pitch_x + $plate_left}]
 proc collector_x {group} {
     return [expr {$::ring_left - 160 - (16 - $group) * $::collector_pitch}]
@@ -216,20 +222,46 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
+# vss sheets, tied to the left ring
+set sheet_right [expr {($columns - 1) * $pitch_x + $plate_right + 20}]
+for {set r 0} {$r < $rows} {incr r} {
+    set y [expr {$r * $pitch_y}]
+    paint_box metal2 [expr {$ring_left + 40}] [expr {$y - 220}] $sheet_right [expr {$y + 220}]
+}
+dict for {position group} $group_at {
+    lassign $position c r
+    set x [expr {$c * $pitch_x}]
+    set y [dict get $track_y [list $r $group]]
+    set y1 [expr {$y - 60}]
+    set y2 [expr {$y + 60}]
+    # a hole near the sheet's edge opens it, so that no sliver remains
+    if {$y1 < $r * $pitch_y - 192} { set y1 [expr {$r * $pitch_y - 240}] }
+    if {$y2 > $r * $pitch_y + 192} { set y2 [expr {$r * $pitch_y + 240}] }
+    box [expr {$x + $via_x - 132}] $y1 [expr {$x + $via_x + 68}] $y2
+    erase metal2
+}
+for {set r 0} {$r < $rows} {incr r} {
+    via2_at [expr {-$pitch_x + $via_x}] [expr {$r * $pitch_y}]
+}
+
 dict for {key y} $track_y {
     lassign $key r group
     set x1 [expr {[collector_x $group] - 32}]
-    set x2 [expr {[dict get $track_end $key] + 40}]
-    paint_box metal2 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
+    set x2 [expr {[dict get $track_end $key] - 40}]
+    paint_box metal1 $x1 [expr {$y - $track_half}] $x2 [expr {$y + $track_half}]
     via1_at [collector_x $group] $y
 }
 
 dict for {position group} $group_at {
     lassign $position c r
-    via2_at [expr {$c * $pitch_x + $via_x}] [dict get $track_y [list $r $group]]
+    set x [expr {$c * $pitch_x + $via_x}]
+    set y [dict get $track_y [list $r $group]]
+    via2_at $x $y
+    via1_at [expr {$x - 72}] $y
+    paint_box metal2 [expr {$x - 104}] [expr {$y - 32}] $x [expr {$y + 32}]
 }
 
-# Collectors on metal 1 outside the ring, down to the ports below the array
+# Collectors on metal 2 outside the ring, down to the ports below the array
 set port_y [expr {$y_low - $plate_half - 200}]
 for {set group 16} {$group >= 0} {incr group -1} {
     set top $port_y
@@ -237,7 +269,7 @@ for {set group 16} {$group >= 0} {incr group -1} {
         if {[lindex $key 1] == $group} { set top [expr {max($top, $y)}] }
     }
     set x [collector_x $group]
-    paint_box metal1 [expr {$x - 20}] $port_y [expr {$x + 20}] $top
+    paint_box metal2 [expr {$x - 20}] $port_y [expr {$x + 20}] $top
 }
 
 # VSS SHIELD
@@ -256,6 +288,24 @@ set spare_low [expr {[lindex $spare_rows 0] * $pitch_y - $plate_half}]
 set spare_high [expr {[lindex $spare_rows end] * $pitch_y + $plate_half}]
 paint_box metal3 $ring_left $spare_low $plate_right $spare_high
 paint_box metal3 [expr {($columns - 1) * $pitch_x + $plate_left}] $spare_low $right_edge $spare_high
+
+# Substrate tap under the lower band, tied to it
+# The substrate is the far plate of every wire's capacitance to ground. Left untied in the
+# extracted cell, it couples the top plate to each bottom-plate net in series, in proportion
+# to that net's wiring rather than its units.
+set tap_y [expr {$inner_low - 106 - 60}]
+set tap_x2 [expr {($columns - 1) * $pitch_x}]
+paint_box psubdiff 0 $tap_y $tap_x2 [expr {$tap_y + 120}]
+paint_box psubdiffcont 40 [expr {$tap_y + 43}] [expr {$tap_x2 - 40}] [expr {$tap_y + 77}]
+paint_box locali 20 [expr {$tap_y + 27}] [expr {$tap_x2 - 20}] [expr {$tap_y + 93}]
+for {set x 100} {$x < $tap_x2 - 300} {set x [expr {$x + 2 * $pitch_x}]} {
+    set y [expr {$tap_y + 60}]
+    paint_square mcon $x $y 34
+    paint_box metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 132}] [expr {$y + 32}]
+    via1_at [expr {$x + 100}] $y
+    paint_box metal2 [expr {$x + 68}] [expr {$y - 32}] [expr {$x + 240}] [expr {$y + 32}]
+    via2_at [expr {$x + 200}] $y
+}
 
 # Each dummy's capm to its own plate through metal 4 and via3 beside the capm
 foreach dummy $dummies {
@@ -291,7 +341,7 @@ paint_box metal4 [expr {$riser_x - $bus_half}] [expr {$bus_low - $bus_half}] [ex
 # LABELS
 label_at top metal4 $riser_x [expr {$top_edge - 40}]
 for {set group 16} {$group >= 0} {incr group -1} {
-    label_at bp$group metal1 [collector_x $group] [expr {$port_y + 40}]
+    label_at bp$group metal2 [collector_x $group] [expr {$port_y + 40}]
 }
 label_at vss metal3 [expr {-$pitch_x}] [expr {$y_low - 120}]
 
