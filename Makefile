@@ -50,7 +50,7 @@ logic:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/carray.gds
 
 build/layout/frontend.gds: layout/frontend.tcl
 	@mkdir -p build/layout
@@ -59,10 +59,21 @@ build/layout/frontend.gds: layout/frontend.tcl
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
 
-layout-png: build/layout/frontend.png
+build/layout/carray.gds: layout/carray.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/carray.tcl < /dev/null > build/layout/carray.log 2>&1 \
+		|| { tail -20 build/layout/carray.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/carray.log; exit 1; }
+
+layout-png: build/layout/frontend.png build/layout/carray.png
 
 build/layout/frontend.png: build/layout/frontend.gds scripts/layout_png.py
 	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS)
+	@test -s $@
+
+build/layout/carray.png: build/layout/carray.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS) -rd size=1000x940
 	@test -s $@
 
 # LOGIC FLOW

@@ -21,7 +21,7 @@ asmp [smpd] [smp] fixture_dac
 vstep step 0 pulse(0.4 1.4 {2u-tlead} 2n 2n {1u-2n} 2u)
 xinput step vin fixture_input
 xdut vin smp bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vdd vss bootsw
-xload vcm bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 carray
+xload vcm bp16 bp15 bp14 bp13 bp12 bp11 bp10 bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vss carray
 
 * ON-RESISTANCE COPY
 * All segments tied together, 50 uA through them at 0.9 V.

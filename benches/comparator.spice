@@ -21,8 +21,8 @@ xwires inp inn xcomp.outp xcomp.outn clk q qb vss wires_comparator
 * TOP PLATES
 * One carray a side with every bottom plate on one driven node. The 10 Gohm path only sets the
 * level at the operating point and holds it for 47 ms, so the plates float while they compare.
-xarray_p inp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp carray
-xarray_n inn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn carray
+xarray_p inp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp botp vss carray
+xarray_n inn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn botn vss carray
 vlevel_p level_p 0 {0.9 + vhalf}
 vlevel_n level_n 0 {0.9 - vhalf}
 rlevel_p level_p inp 10G

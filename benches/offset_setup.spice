@@ -15,10 +15,10 @@ xwires_offset inp_offset inn_offset xcomp_offset.outp xcomp_offset.outn clk_offs
 * TOP PLATES
 xarray_offset_p inp_offset botp_offset botp_offset botp_offset botp_offset botp_offset botp_offset
 + botp_offset botp_offset botp_offset botp_offset botp_offset botp_offset botp_offset botp_offset
-+ botp_offset botp_offset botp_offset carray
++ botp_offset botp_offset botp_offset vss carray
 xarray_offset_n inn_offset botn_offset botn_offset botn_offset botn_offset botn_offset botn_offset
 + botn_offset botn_offset botn_offset botn_offset botn_offset botn_offset botn_offset botn_offset
-+ botn_offset botn_offset botn_offset carray
++ botn_offset botn_offset botn_offset vss carray
 vlevel_offset_p level_offset_p 0 {0.9 + vdiff / 2}
 vlevel_offset_n level_offset_n 0 {0.9 - vdiff / 2}
 rlevel_offset_p level_offset_p inp_offset 10G

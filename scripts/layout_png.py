@@ -20,5 +20,7 @@ while not layer.at_end():
     view.set_layer_properties(layer, properties)
     layer.next()
 
+# image size in pixels, WIDTHxHEIGHT
+width, height = (int(n) for n in globals().get("size", "1600x600").split("x"))
 view.zoom_fit()
-view.save_image(png, 1600, 600)
+view.save_image(png, width, height)

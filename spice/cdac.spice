@@ -4,7 +4,7 @@
 + na4 na3 na2 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 p1u p1d vrefp vrefn vcm vdd vss
 
 * P SIDE ARRAY
-xarrayp vtp bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0 carray
+xarrayp vtp bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0 vss carray
 
 * P SIDE DRIVERS
 xdrvp16 pa9 den bpp16 vrefp vrefn vdd vss bpdrv
@@ -26,7 +26,7 @@ xdrvp1 pb2 den bpp1 vrefp vrefn vdd vss bpdrv
 xc1p p1u p1d den bpp0 vrefp vrefn vcm vdd vss c1drv
 
 * N SIDE ARRAY
-xarrayn vtn bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 carray
+xarrayn vtn bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0 vss carray
 
 * N SIDE DRIVERS
 xdrvn16 na9 den bpn16 vrefp vrefn vdd vss bpdrv
