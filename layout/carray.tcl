@@ -222,6 +222,13 @@ for {set r 0} {$r < $rows} {incr r} {
     }
 }
 
+# landing of each unit's vias
+set landing [dict create]
+dict for {position group} $group_at {
+    lassign $position c r
+    dict set landing $position [dict get $track_y [list $r $group]]
+}
+
 # vss sheets, tied to the left ring
 set sheet_right [expr {($columns - 1) * $pitch_x + $plate_right + 20}]
 for {set r 0} {$r < $rows} {incr r} {
@@ -231,7 +238,7 @@ for {set r 0} {$r < $rows} {incr r} {
 dict for {position group} $group_at {
     lassign $position c r
     set x [expr {$c * $pitch_x}]
-    set y [dict get $track_y [list $r $group]]
+    set y [dict get $landing $position]
     set y1 [expr {$y - 60}]
     set y2 [expr {$y + 60}]
     # a hole near the sheet's edge opens it, so that no sliver remains
@@ -255,7 +262,7 @@ dict for {key y} $track_y {
 dict for {position group} $group_at {
     lassign $position c r
     set x [expr {$c * $pitch_x + $via_x}]
-    set y [dict get $track_y [list $r $group]]
+    set y [dict get $landing $position]
     via2_at $x $y
     via1_at [expr {$x - 72}] $y
     paint_box metal2 [expr {$x - 104}] [expr {$y - 32}] $x [expr {$y + 32}]
