@@ -21,7 +21,7 @@ set ring_gap 200                        ;# extra room above and below for the to
 set mim_keepout 268                     ;# unrelated metal 3 to capm (capm.11)
 set strip_half 60                       ;# metal 4 column strips, 0.6 um
 set bus_half 80                         ;# metal 4 buses, 0.8 um
-set track_half 14                       ;# metal 2 tracks, 0.14 um
+set track_half 14                       ;# metal 1 tracks, 0.14 um
 set via_x 252                           ;# via2 and dummy via3 from the capm centre
 set slots {-148 -74 0 74 148}           ;# track centres from the row centre
 set collector_pitch 100
@@ -296,10 +296,9 @@ set spare_high [expr {[lindex $spare_rows end] * $pitch_y + $plate_half}]
 paint_box metal3 $ring_left $spare_low $plate_right $spare_high
 paint_box metal3 [expr {($columns - 1) * $pitch_x + $plate_left}] $spare_low $right_edge $spare_high
 
-# Substrate tap under the lower band, tied to it
-# The substrate is the far plate of every wire's capacitance to ground. Left untied in the
-# extracted cell, it couples the top plate to each bottom-plate net in series, in proportion
-# to that net's wiring rather than its units.
+# SUBSTRATE TAP
+# A tap under the lower band ties the substrate to vss. Untied, the extracted substrate is a
+# floating node that couples the top plate to every bottom-plate net in series.
 set tap_y [expr {$inner_low - 106 - 60}]
 set tap_x2 [expr {($columns - 1) * $pitch_x}]
 paint_box psubdiff 0 $tap_y $tap_x2 [expr {$tap_y + 120}]
