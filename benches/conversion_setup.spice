@@ -1,6 +1,8 @@
 * CONVERSION SETUP
 * Board, logic and macro shared by the conversion benches. The bench adds the input
-* sources vinp_source and vinn_source, the transient and its control.
+* sources vinp_source and vinn_source, the supply ripple on node ripple, the transient and
+* its control. The cosimulated logic keeps its state through ngspice's reset command, so a
+* bench runs one transient, without reset or alterparam.
 
 .include benches/fixture.spice
 .include spice/apusar.spice
@@ -28,7 +30,7 @@
 * BOARD
 xinp inp_source vinp fixture_input
 xinn inn_source vinn fixture_input
-xsupply vdd vss fixture_supply
+xsupply vdd vss ripple fixture_supply_driven
 xvrefp vrefp fixture_reference level={vrefp_level}
 xvrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}

@@ -1,5 +1,6 @@
 apusar conversion, quiet run alone
-.csparam ripple_amplitude=0
+.param ripple_amplitude=0
+.csparam ripple_amplitude={ripple_amplitude}
 .csparam vdd_level={vdd}
 .include benches/conversion.spice
 .end

@@ -20,6 +20,16 @@ xvdd board vdd fixture_package
 xvss 0 vss fixture_package
 .ends fixture_supply
 
+* supply with ripple driven from the node ripple
+* For ripple that starts late or changes phase within one transient, the bench drives ripple
+* against board ground.
+.subckt fixture_supply_driven vdd vss ripple
+vdc dc 0 {vdd}
+eripple board dc ripple 0 1
+xvdd board vdd fixture_package
+xvss 0 vss fixture_package
+.ends fixture_supply_driven
+
 * reference with board decoupling
 .subckt fixture_reference chip level=0.9
 vsrc src 0 {level}

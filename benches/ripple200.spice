@@ -1,5 +1,6 @@
 apusar conversion, quiet and under 200 mVpp supply ripple
-.csparam ripple_amplitude=0.2
+.param ripple_amplitude=0.2
+.csparam ripple_amplitude={ripple_amplitude}
 .csparam vdd_level={vdd}
 .include benches/conversion.spice
 .end
