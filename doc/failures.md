@@ -168,6 +168,29 @@ marked otherwise.
   arguments, and `$side.g` is not expanded in a node name. The deck builds each difference with
   `let` and braces the variable.
 
+## Array layout
+
+- **The small groups read 0.3188 LSB of weights DNL** (first drawn array, bench `carray`, tt,
+  extracted). Their bottom-plate tracks ran the length of a row under the open gaps between
+  plates and beside the plate edges, so a bp2 unit carried about 0.05 fF more top-plate coupling
+  than a bp16 unit. Each row now holds five metal 1 tracks kept clear of the plate edges, the
+  top-plate strips on metal 4 are 0.6 um, and a VSS sheet on metal 2 covers the tracks. The
+  next two cuts read 0.196 and 0.042 LSB.
+- **No room for VSS metal 3 between rows.** The kit keeps other metal 3 1.34 um from a MIM top
+  plate, which leaves no strip in a 1.2 um row gap. The tracks are shielded by the VSS sheet on
+  metal 2 instead of metal 3, and the metal 4 strips cross each gap over bare field (about
+  381 um2 in all), over no bottom-plate metal. A KLayout area check on the GDS found no metal 4
+  over metal 1 or metal 2 without metal 3 between.
+- **A floating substrate node.** Extraction put an `untied_substrate` node in series between the
+  top plate and every bottom-plate net. A substrate tap to VSS removed it. It did not move the
+  weights figure.
+- **DRC li.5 and met2.1.** Local interconnect now covers the ends of the tap's contact, and
+  landing holes near the edge of the VSS sheet open through the edge instead of leaving slivers.
+- **A one-unit slip between the 128-unit groups passes LVS.** One unit is 0.8 % of such a group,
+  inside LVS's 1 % tolerance on capacitance. The planted via slip moves a bp5 unit onto the bp6
+  track (20 units against 16), which LVS reports.
+- **The bench's `.csparam` for `vrefn_level` was missing** ("no such variable"). Added.
+
 ## Corners and mismatch
 
 - **Preamp noise 254.6 uV at ff, 1.7 V, 85 C with low passives**, against the 250 uV budget
