@@ -130,6 +130,14 @@ marked otherwise.
   78,615 points. So the same deck fails only inside some whole CI runs, both times with all 8
   cores busy, and never alone. A cause that depends on the machine's load, such as the exchange
   between ngspice and the cosimulated logic across `reset`, fits this but is not shown.
+  Fix: every deck that cosimulates the logic now runs one transient. The conversion decks run
+  the quiet set, one conversion that is not read, then the same eight inputs with the ripple
+  started by its source's delay, and ripplephase sets the ripple's phase conversion by
+  conversion through one PWL source. No deck resets or alters a parameter around the logic. Two
+  runs of `ripple200` at ss_cold side by side, from two clones of commit 46f0591 with both
+  arrays extracted (`signoff sim ... ripple200 --corner ss_cold`), read every code exactly,
+  quiet and under 200 mVpp, with identical codes, figures and point counts (161,543 accepted and
+  66,177 rejected), in 28.2 and 27.7 CPU minutes.
 
 ## Front end
 
