@@ -404,10 +404,18 @@ set channels {bottom gates sd auxg cap}
 
 # Every bottom-plate strap and both inputs run the full width of the switch row, so every
 # strap of a P/N pair has the same length.
+# The C1 straps settle to VCM through their driver's weak VCM gate, so each has empty tracks
+# on both sides, and the P and N straps, which settle from opposite sides, sit apart.
+set c1_gap 3                            ;# empty tracks beside each C1 strap
 set bottom_order {vinp vinn vss}
 foreach segment $segments {
     lassign $segment index width fingers strap_p strap_n
-    lappend bottom_order $strap_p $strap_n
+    if {$index == 0} {
+        set spacer [lrepeat $c1_gap {}]
+        lappend bottom_order {*}$spacer $strap_p {*}$spacer $strap_n
+    } else {
+        lappend bottom_order $strap_p $strap_n
+    }
 }
 
 # Columns join the tracks of a net in different channels. A column may not share x with
@@ -492,6 +500,10 @@ foreach channel $channels {
         set order [expr {$channel eq "bottom" ? $bottom_order : {xbootp.g vss xbootn.g}}]
         set k 0
         foreach net $order {
+            if {$net eq ""} {
+                incr k
+                continue
+            }
             set x1 [expr {-$switch_edge}]
             set x2 $switch_edge
             if {[dict exists $columns $net]} {
