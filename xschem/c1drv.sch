@@ -193,13 +193,13 @@ C {devices/lab_pin.sym} 2920 90 0 0 {name=l117 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 2880 120 0 0 {name=l118 sig_type=std_logic lab=gn}
 C {devices/lab_pin.sym} 2920 150 0 0 {name=l119 sig_type=std_logic lab=vrefn}
 C {devices/lab_pin.sym} 2920 120 0 0 {name=l120 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 120 0 0 {name=tgn L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {VCM gate, both halves conduct at 0.9 V} 3080 155 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 120 0 0 {name=tgn L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {VCM gate, both halves conduct at 0.9 V; 4 um so bp0 and its strap settle to VCM within 29 ns of den at ss_cold} 3080 155 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3120 90 0 0 {name=l121 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3080 120 0 0 {name=l122 sig_type=std_logic lab=sel}
 C {devices/lab_pin.sym} 3120 150 0 0 {name=l123 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 3120 120 0 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 3100 0 0 0 {name=tgp L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3100 0 0 0 {name=tgp L=0.15 W=8 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {twice tgn for equal on-resistance} 3080 35 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 3120 30 0 0 {name=l125 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l126 sig_type=std_logic lab=selb}
