@@ -4,10 +4,11 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. A second review of the plan added case S1. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
-the first whole circuit added F1 to F8. "The last whole CI run" is the run that the results
-table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 5faee27 on
-2026-12-24. Its benches run the front end extracted from its layout and every other block as a schematic
-with estimated wire loads. Figures from before the layout are schematic.
+the first whole circuit added F1 to F8, and a review of the built specification added G1 to G9.
+"The last whole CI run" is the run that the results table of the README and the datasheet quote,
+`.ci/run` on a clean clone of commit 07c59cd on 2026-12-25. Its benches run the front end and both CDAC arrays
+extracted from their layouts and every other block as a schematic with estimated wire loads.
+Figures from before the layouts are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -31,16 +32,16 @@ with estimated wire loads. Figures from before the layout are schematic.
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.012, 0.020
-       and 0.029 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.024, 0.029
+       and 0.015 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
        show. Near Nyquist it modulates the tracking lag.
      - costs a row
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
-     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 81.48, 74.74 and 84.87 dB at
-       tt, ss_cold and ff_hot in the last whole CI run, extracted front end. The planted fault that
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 81.15, 76.66 and 84.29 dB at
+       tt, ss_cold and ff_hot in the last whole CI run, extracted front end and arrays. The planted fault that
        cuts the boost capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
        it fails at every corner.
@@ -66,8 +67,8 @@ with estimated wire loads. Figures from before the layout are schematic.
        VREFN to VSS is depleted at 0.4 V.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
-     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.049,
-       0.053 and 0.045 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.071,
+       0.077 and 0.068 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
@@ -86,9 +87,9 @@ with estimated wire loads. Figures from before the layout are schematic.
      - minor
      - Budget restated; the preamp stays near 50 uA.
      - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
-       is 60.11, 60.27 and 59.88 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
-       with a preamp noise estimate of 205, 178 and 240 uV. Power is 107.95 uW at tt on
-       transistors with the extracted front end, and the routed logic adds 108 uW (flow).
+       is 60.07, 60.27 and 59.71 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 205, 178 and 240 uV. Power is 112.60 uW at tt on
+       transistors with the extracted front end and arrays, and the routed logic adds 108 uW (flow).
    * - R9
      - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
        on-resistance spread cannot close.
@@ -100,9 +101,9 @@ with estimated wire loads. Figures from before the layout are schematic.
      - minor
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
-       whole runs of the first circuit, 22 and 23 minutes after F2, and 49 minutes (298 CPU
-       minutes) in the last whole CI run, which has the model. The model benches take about 65
-       CPU minutes, each sample one ngspice start. The aim of 30 minutes is missed and stands in
+       whole runs of the first circuit, 22 and 23 minutes after F2, 49 minutes (298 CPU minutes)
+       with the model, and 65 minutes (425 CPU minutes) in the last whole CI run, with the arrays
+       drawn and single-transient conversion decks. The model benches take about 79 CPU minutes, each sample one ngspice start. The aim of 30 minutes is missed and stands in
        ``signoff/pending`` (see F2).
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
@@ -124,8 +125,9 @@ with estimated wire loads. Figures from before the layout are schematic.
      - blocks
      - Routing rule: crossings shielded to vss, and the coupling that remains scales with its
        group. The estimate is rewritten from that rule.
-     - Project row ``cdac_weights`` (0.3 LSB, nominal devices, every corner): 0.0011, 0.0034 and
-       0.0012 LSB at tt, ss_cold and ff_hot in the last whole CI run, on the extracted front end.
+     - Project row ``cdac_weights`` (0.3 LSB, nominal devices, every corner): 0.0435, 0.0364 and
+       0.0506 LSB at tt, ss_cold and ff_hot in the last whole CI run, front end and arrays
+       extracted.
        On the old estimate the same bench reads 0.68 LSB at tt. ``convert`` now reads all eight
        codes exactly at every corner, 512 and 640 included.
    * - F2
@@ -138,10 +140,9 @@ with estimated wire loads. Figures from before the layout are schematic.
        printed figures and were not taken (failures log).
      - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 22 and 23 minutes of wall
        time and 147 and 151 CPU minutes in the two whole CI runs before the model, within the
-       30-minute aim on 8 cores. With the model and the logic flow the last whole CI run took 49
-       minutes and 298 CPU minutes, of which the 15 long decks took about 221. The aim is missed
-       and stands open as ``ci_time`` in ``signoff/pending``; on 2 cores the run would take about
-       150 minutes.
+       30-minute aim on 8 cores. With the model and the logic flow a whole CI run took 49 minutes and
+       298 CPU minutes, and the last whole CI run 65 minutes and 425 CPU minutes. The aim is
+       missed and stands open as ``ci_time`` in ``signoff/pending``.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
@@ -149,7 +150,7 @@ with estimated wire loads. Figures from before the layout are schematic.
      - None to the design. The figures name the combined library, which signoff loads.
      - ``make mismatch`` (run of 2026-12-24, schematic with the extracted front end): the worst
        DNL that the weights imply over 20 samples at tt is 0.110 LSB. Row ``dnl`` in the last
-       whole CI run (model, 20 samples at tt): 0.111 LSB, at code 512 of sample 4. The
+       whole CI run (model, 20 samples at tt, arrays extracted): 0.151 LSB, at code 512 of sample 20. The
        ``linearity`` bench prints beside it the expected worst DNL of 20 samples, 0.117 LSB for
        binary and 0.075 LSB for three thermometer-coded MSBs with the combined library, and
        0.696 and 0.444 LSB with the older library. The datasheet gives both.
@@ -160,7 +161,7 @@ with estimated wire loads. Figures from before the layout are schematic.
        takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
        largest 4.1 mV (schematic). In the last whole CI run the 30 SNDR samples took offsets
-       from -4.11 to +2.37 mV, and row ``sndr`` held at 59.88 dB or more.
+       from -3.88 to +2.37 mV, and row ``sndr`` held at 59.71 dB or more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.
@@ -174,7 +175,7 @@ with estimated wire loads. Figures from before the layout are schematic.
      - minor
      - Segments 0 to 8 are 0.84 um in two fingers, and 9 to 12 have two fingers too.
      - LVS of the drawn front end (80 devices match), and row ``sampler_sfdr`` on the extracted
-       front end: 110.99, 89.60 and 111.59 dB at tt, ss_cold and ff_hot in the last whole CI run.
+       front end: 110.85, 107.71 and 111.48 dB at tt, ss_cold and ff_hot in the last whole CI run.
    * - F7
      - A boost capacitor cut to a quarter moves the 64-sample ripple spur by about 5 dB against
        13 dB of margin, so no row of the macro catches it.
@@ -191,3 +192,76 @@ with estimated wire loads. Figures from before the layout are schematic.
      - The layout fault is a connection slip special to this layout, aimed at LVS.
      - Fault ``strap_swap`` exchanges the straps of segments 10 and 11 of the P side: LVS fails at
        every corner, in the last whole CI run.
+   * - G1
+     - On a fresh clone the README's ``make`` stopped in ``signoff sim``, because the typical
+       conversion needs the drawn front end and the target built only netlists and the logic.
+     - blocks a newcomer
+     - Every target that simulates depends on the layouts it needs (``convert`` on ``layout``).
+     - ``.ci/run`` runs the README's ``make`` in a fresh clone beside ``make test`` and fails if it
+       fails or prints no codes. In the last whole CI run it passed and printed the eight codes.
+   * - G2
+     - The conversion decks ran quiet, then ``alterparam`` and ``reset``, then ripple, in one
+       ngspice start, and the cosimulated logic kept its state across ``reset``. The 200 mVpp
+       run's first code read 0 or 511 in two of four whole runs.
+     - costs a stretch row
+     - One transient a deck. The ripple starts by the fixture's own delay after the quiet
+       conversions, and no deck that cosimulates the logic resets or alters a parameter.
+     - Two runs of ``ripple200`` at ss_cold side by side read every code exactly with identical
+       figures and point counts, and the last whole CI run read 0 LSB in the rows ``ripple`` and
+       ``ripple_200mv`` at every corner (failures log).
+   * - G3
+     - The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic to 89.6 dB with the front
+       end extracted, while tt and ff_hot moved by under 3 dB.
+     - costs margin
+     - The third harmonic came from the C1 bottom plate, which settles to VCM through c1drv's
+       VCM gate, and the drawn C1 straps loaded it with 26.7 fF. Empty tracks beside the C1
+       straps cut that to 16.8 fF, and c1drv's VCM gate is four times as wide.
+     - Row ``sampler_sfdr`` at every corner, extracted: 110.85, 107.71 and 111.48 dB at tt,
+       ss_cold and ff_hot in the last whole CI run. The trace,
+       one parasitic group removed a run, is in the failures log.
+   * - G4
+     - A drawn array's top plates couple to the bottom-plate routes, and the 0.3 LSB weights row
+       leaves about 0.2 fF a net. The MIM stack has no layer for a shield between a metal 3 route
+       and the metal 4 grid.
+     - blocks the next drawn block
+     - The array's routing rule as drawn: bottom-plate tracks on metal 1 under a VSS sheet on
+       metal 2, since the MIM keep-out leaves no room for VSS metal 3 in a row gap, and metal 4
+       only over capm, over metal 3 at VSS or over bare field. The shielding of q, qb and clk
+       from the top plates comes with the drawn comparator.
+     - Row ``array_dnl`` of the array's own configuration, extracted: 0.0419, 0.0349 and 0.0509 LSB at tt,
+       ss_cold and ff_hot in the last whole CI run. An area check of the GDS of commit 85a4ce6 in KLayout, run once and not in CI,
+       found no metal 4 over metal 1 or metal 2 without metal 3 between. The comparator's part
+       is not built yet.
+   * - G5
+     - rst_n is released on whatever edge follows, so a release inside the recovery window of the
+       cycle flops can leave any of sixteen states.
+     - blocks the modes
+     - A two-flop synchroniser that asserts asynchronously and releases on a falling edge, built
+       with conversion on demand.
+     - Not built yet. The logic bench will release reset at each clock phase and check the first
+       conversion, as part of the modes.
+   * - G6
+     - The datasheet gave the comparator's offset spread in mV but no offset error in LSB, and not
+       the conversion sample that read every code 3 LSB low.
+     - minor
+     - The datasheet's section on offset error gives sigma and worst case in LSB from ``make
+       mismatch`` and the 3 LSB sample, and says why no row holds offset.
+     - Read against ``make mismatch`` of 2026-12-24 (20 samples at each corner, schematic
+       comparator): sigma 0.77, 0.73 and 0.85 LSB, largest 1.84, 1.70 and 2.10 LSB.
+   * - G7
+     - The weights bench and the model load the top plates with 20 fF to VSS instead of the
+       preamplifier.
+     - minor
+     - Not built yet. The comparator's extracted input will load the top plates once it is drawn.
+     - The weights bench and ``model_agreement`` after the comparator is drawn.
+   * - G8
+     - The power budget left out the logic's 108 uW.
+     - minor
+     - The datasheet gives the logic's power from the flow beside the analog power.
+     - The flow bench prints the logic's power at 1 MS/s.
+   * - G9
+     - The latch, c1drv and preamp schematics carried section labels but few reasons for their
+       sizes.
+     - style
+     - A short reason beside every device of the three schematics, as bootsw and bpdrv have.
+     - Read in xschem. The netlists that xschem writes are unchanged by the notes.

@@ -21,21 +21,16 @@ trim.
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 5faee27
-(2026-12-24, 17:48 to 18:38 UTC): `signoff run signoff/apusar.toml` and
-`signoff run signoff/frontend.toml`, both SIGNOFF PASS, their `report.json` and the benches'
-logs. The datasheet quotes the same run. "Extracted" is the front end extracted from its layout
-(capacitance only) with every other block schematic and estimated wire loads. "Schematic" has no
-drawn block. "Model" is the real-number model with the parameters that the same run measured on
-the extracted front end and schematic blocks at that corner and seed. Corners: tt is 1.8 V, 27 C;
-ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a
-corner that the row does not name. The logic rows name none, and the flow times its own slow and
-fast Liberty corners.
-
-A second whole CI run, on a clean clone of commit 467f8f1 (19:08 to 19:52 UTC), which changes
-only documents, the pending list and the plot script, gave SIGNOFF PASS for both configurations
-again. Every figure of both configurations repeated exactly, apart from the stretch row
-`ripple_200mv`, which read 512, 1 and 0 LSB (see below).
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 07c59cd
+(2026-12-25, 03:20 to 04:26 UTC): `signoff run` of `signoff/apusar.toml`, `signoff/carray.toml` and
+`signoff/frontend.toml`, all three SIGNOFF PASS, their `report.json` and the benches' logs. The
+datasheet quotes the same run. "Extracted" is the front end and both CDAC arrays extracted from
+their layouts (capacitance only), with every other block schematic and the routes between blocks
+estimated. "Schematic" has no drawn block. "Model" is the real-number model with the parameters
+that the same run measured on the extracted cells and schematic blocks at that corner and seed.
+Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with
+low R and C. A dash is a corner that the row does not name. The logic rows name none, and the flow
+times its own slow and fast Liberty corners.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -44,17 +39,18 @@ again. Every figure of both configurations repeated exactly, apart from the stre
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins | <= 400 uW | extracted | 107.95 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.99 | 89.60 | 111.59 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.48 | 74.74 | 84.87 |
-| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0011 | 0.0034 | 0.0012 |
+| power | mean power from supply and reference pins | <= 400 uW | extracted | 112.60 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.85 | 107.71 | 111.48 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.15 | 76.66 | 84.29 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
 | comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.111 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.090 | - | - |
+| array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.11 | 60.27 | 59.88 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.11 | 60.27 | 59.88 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.71 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.71 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -63,66 +59,70 @@ again. Every figure of both configurations repeated exactly, apart from the stre
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
 | logic_power (stretch) | logic power at 16 MHz, uW | no limit | routed, sky130hd | 108 | | |
 
-All four planted faults were caught in the same run. `c8_unit_in_c7` failed the DNL row at
-1.056 LSB (sample 9), `c1_reversed` the logic bench with 539 errors, `boost_quarter` the row
-`boost_ratio` at 0.602 to 0.657, and `strap_swap` LVS.
+All five planted faults were caught in the same run. `c8_unit_in_c7`, which now moves one unit
+in the schematic and the array's layout script together, failed the DNL row at 1.042 LSB
+(sample 12) with LVS still matching, `c1_reversed` the logic bench with 539 errors,
+`boost_quarter` the row `boost_ratio` at 0.602 to 0.657, `strap_swap` the front end's LVS, and
+`carray_via_slip` the array's LVS.
 
 The same run prints, beside the rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | comparator noise, preamp `.noise` estimate, nominal devices, uV rms | 205 | 178 | 240 |
-| sampled noise, kT/C of the measured top-plate totals, uV rms | 41.1 | 34.4 | 49.6 |
-| switch lag, weighted by group, nominal devices, ps | 162 | 210 | 129 |
-| comparator offset over the 10 SNDR samples, mV | -3.58 to +2.18 | -3.31 to +2.04 | -4.11 to +2.37 |
-| worst reference error at the compare instants (`convert`, quiet), LSB | 0.049 | 0.053 | 0.045 |
-| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.012 | 0.020 | 0.029 |
-| power at the corner (`convert`), uW | 107.95 | 89.08 | 139.87 |
-| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.863 | 1.763 | 1.963 |
-| peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.815 | 2.018 |
+| sampled noise, kT/C of the measured top-plate totals, uV rms | 40.0 | 33.6 | 48.0 |
+| switch lag, weighted by group, nominal devices, ps | 197 | 248 | 162 |
+| comparator offset over the 10 SNDR samples, mV | -3.56 to +2.14 | -3.31 to +2.02 | -3.88 to +2.37 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.071 | 0.077 | 0.068 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.024 | 0.029 | 0.015 |
+| power at the corner (`convert`), uW | 112.60 | 93.66 | 144.80 |
+| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.864 | 1.764 | 1.963 |
+| peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.816 | 2.018 |
+| top plate of one array to vss, extracted (bench `carray`), fF | 114.08 | 114.08 | 114.08 |
 | expected worst DNL of 20 samples, binary MSBs, combined and older ngspice library, LSB | 0.117, 0.696 | | |
 | the same with three thermometer-coded MSBs, LSB | 0.075, 0.444 | | |
 
 The eight inputs of `convert` are codes 512, 998, 26, 767, 256, 640, 133 and 885 at their code
-centres, the first from reset and -0.95 FS right after +0.95 FS. At every corner every code read
-exactly, quiet and under 100 mVpp of ripple, in both runs. Under 200 mVpp the run above read
-every code exactly, as did the first of the two runs before the model. The second of those and
-the second run here read the first conversion after reset as 0 at tt and 511 at ss_cold, on the
-same circuit and the same deck, so the 200 mVpp run does not repeat from one start of ngspice to
-the next. The cause is not traced (see the failures log), and the case stands in
-`signoff/pending`. Before the wire estimate
-followed the routing rule, 512 read 513 and 640 read 641 at every corner (see the failures log).
+centres, the first from reset and -0.95 FS right after +0.95 FS. Each conversion deck runs one
+transient: the eight quiet conversions, one conversion that is not read, and the same eight
+inputs under ripple, which its source starts after a delay. At every corner every code read
+exactly, quiet, under 100 mVpp and under 200 mVpp of ripple. With both arrays extracted the
+power at tt rose from 107.95 uW (CI run of 5faee27, schematic arrays) to 112.60 uW, since the
+drawn tracks put more capacitance on the bottom plates than the estimate had, and the worst DNL
+of the 20 samples rose from 0.111 to 0.151 LSB, within the 0.6 LSB limit.
 
-The sampler's SFDR at ss_cold fell from 108.4 dB on the schematic (the last whole CI run before
-the layout) to 89.6 dB with the front end extracted, and its ripple figure from 79.7 to 74.7 dB.
-Both keep a margin of 8.7 dB or more. The cause of the larger drop at the cold corner is not
-traced yet; the extracted boost ratio is 0.885 there, higher than at tt.
+Earlier decks ran the ripple case after `alterparam` and `reset` in the same ngspice start, and
+the 200 mVpp case read the first conversion as 0 at tt and 511 at ss_cold in two of four whole CI
+runs. The cosimulated logic keeps its state across `reset`, so no deck that cosimulates it resets
+any more. Two runs of `ripple200` at ss_cold side by side then read every code exactly with the
+same point counts (see the failures log).
 
-The first whole CI run with the model, on the commit before 5faee27, failed: at ff_hot the
-model's own ngspice runs had no compatibility mode and stopped in BSIM4's parameter check. Its
-other figures were those above, apart from the model's, which the fix moved (see the failures
-log).
+With both arrays drawn, the sampler's SFDR at ss_cold first read 86.4 dB (`signoff run` of
+commit 85a4ce6 outside CI), and 89.6 dB with the front end alone extracted (CI run of 5faee27),
+against 108.4 dB on the schematic. The third harmonic came from the C1
+bottom plate, which settles to VCM through the VCM gate of c1drv and carried 26.7 fF of drawn
+strap. Empty tracks beside the C1 straps and a VCM gate four times as wide brought it to the
+figure above (see the failures log).
 
 ### CI time
 
-`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 2987 s (49
-minutes) on this machine's 8 cores and 17897 s (298 minutes) of CPU, and in the second run 2644 s
-(44 minutes) and 16059 s (267 minutes). That is over the
-specification's aim of 30 minutes and within CI's hard limit of 120, and the row `ci_time` of
-`signoff/pending` keeps it open. By the run folders' times, the 15 long decks (convert,
-ripple200, ripplephase, sampler and sampler_ripple at three corners) took about 221 CPU minutes,
-11 to 19 minutes each, and the model benches about 65: `sndr` 29 (30 samples), `model` 27 (three
-transistor runs of about 9 minutes with their parameters) and `linearity` 9 (20 samples). The
-logic bench, the flow, the short benches and the four faults took about 6. With 298 CPU minutes
-on 8 cores no schedule ends under 37 minutes, so the aim needs fewer CPU minutes, not more
-parallel runs. On a machine with 2 cores the same work would take about 150 minutes, over the hard
-limit.
+`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 3910 s (65
+minutes) on this machine's 8 cores and 25502 s (425 minutes) of CPU. The README's `make` ran in
+a fresh clone beside it and passed, printing the eight codes. The script meant to print that
+clone's CPU apart, but the clone's `make` ended while `make test` was still running, so its CPU
+(the netlists, the logic library, both layouts and `convert` at tt, whose deck alone runs about
+30 minutes) is inside
+the 425 minutes and the separate line read 0 s. That stands in `signoff/pending`.
 
-Before the model, two runs took 22 and 23 minutes for 147 and 151 CPU minutes. The failed run
-before this one took 43 minutes, without `model` and `sndr` at ff_hot and without the front end's
-configuration. The charge tolerance that the latch needs stays at 1e-16, and the conversion decks
-take a 5 ns maximum step. The failures log records every try to cut points, and the tries that
-moved printed figures were not taken.
+This is over the 49 minutes of the last whole run before the array was drawn and over the
+specification's aim of 30 minutes, within CI's hard limit of 120, and the row `ci_time` of
+`signoff/pending` keeps it open. By the run folders' times, each of the six `convert` and
+`ripple200` decks now takes 31 to 33 minutes in one transient of 17 conversions, against 11 to 19
+before for two transients of 8, the three `ripplephase` decks 15 to 18, the sampler decks 9 to
+19 and the model benches about 79. The accepted points are about the same as before (161,543 at
+ss_cold, against 77,082 and 78,615 for the two halves of the old deck), and 66,177 points were
+rejected. Why each deck takes so much longer is not traced yet. With 425 CPU minutes on 8 cores
+no schedule ends under 53 minutes, so the aim needs fewer CPU minutes, not more parallel runs.
 
 ## Model
 
@@ -166,6 +166,8 @@ about one vertical centre line:
 - Every bottom-plate strap runs the full width of the switch row, so both straps of a P/N pair
   are equally long. vtp and vtn leave topsw on the track next to its row, beside a vss track and
   two bands of the cell away from the straps, so no top-plate net runs beside or across a strap.
+- The C1 straps (bpp0, bpn0) have three empty tracks on each side. C1 settles to VCM through
+  c1drv's VCM gate, and the straps' load cost the sampler up to 18 dB of SFDR at ss_cold.
 - The ports and both boosted gates (`xbootp_g`, `xbootn_g`) are labelled on metal 2 in the top
   cell.
 
@@ -183,19 +185,69 @@ the CI run that the results quote.
 |---|---|---|---|---|
 | DRC, KLayout deck and Magic | no error | 0 errors | | |
 | LVS | match | 80 devices and 43 ports match | | |
-| area | | 13089 um2 (193.7 x 67.6 um) | | |
-| wiring capacitance | | 1096 fF | | |
+| area | | 13786 um2 (193.7 x 71.2 um) | | |
+| wiring capacitance | | 1089 fF | | |
 | boost_ratio | >= 0.8 | 0.874 | 0.885 | 0.860 |
-| boost_ratio, fault `boost_quarter` | fails | 0.632 | 0.657 | 0.602 |
+| boost_ratio, fault `boost_quarter` | fails | 0.60 to 0.66 over the three corners | | |
 | LVS, fault `strap_swap` | fails | xbootp XMS10 and XMS11 differ in W | | |
 
 The same bench reads 0.938 at tt on the schematic. The drawn routes put 50 to 62 fF on each
-boosted gate, which costs the difference. In `make crossings` (extracted, 2026-12-24) it read
+boosted gate, which costs the difference. In `make crossings` (extracted, 2026-12-24, before the C1
+straps were spaced) it read
 0.885 at ss, 1.7 V, 85 C and 0.854 at ff, 1.7 V, 85 C. The whole configuration takes about one
 CPU minute, faults included.
 
 The macro's configuration simulates the extracted front end in every bench that instantiates it,
 and its figures are in the results table above.
+
+## Drawn CDAC array
+
+`layout/carray.tcl` draws one side's array, `carray`, which the level above places twice. The
+512 active units of 2 x 2 um sit on a 3.9 x 3.6 um pitch in 22 columns and 24 rows, with 16
+spare places and a ring of 96 dummies around them. Every dummy has both plates on vss.
+
+- Each group's units are placed in pairs that are point-symmetric about the centre of the
+  array, so every group's centroid is the centre. The two C1 units and the single units of the
+  two C2 halves take the four middle places.
+- The kit's generator draws the unit. Its bottom-plate contact on metal 4 is erased, and each
+  plate is reached from below through via2 onto a metal 1 track of its group. Each row carries
+  up to five tracks, kept clear of the plate edges, under a vss sheet on metal 2. The tracks
+  leave the array at its left edge and join their ports below it on metal 2.
+- The top plates join through via3 onto metal 4 strips that run up the columns over the capm.
+  The strips cross each row gap over bare field and over no bottom-plate metal. The top plate
+  leaves at the upper corner on metal 4 over vss metal 3.
+- A substrate tap below the array ties the substrate to vss.
+
+The routing rule of the plan asks for bottom-plate tracks under metal 3 plates or metal 3 at vss.
+The kit keeps other metal 3 1.34 um from a MIM top plate, so no vss strip fits in a 1.2 um row
+gap, and the vss sheet on metal 2 shields the tracks instead. A KLayout area check of the GDS
+found no metal 4 over metal 1 or metal 2 without metal 3 between.
+
+![CDAC array layout, one side](doc/carray_layout.png)
+
+`signoff/carray.toml` signs the array off on its own: DRC, LVS, capacitance-only extraction and
+one row, `array_dnl`, the DNL that the group charges of the extracted array imply. The bench
+`carray` holds the top plate at VCM, steps each group's bottom plate in turn and takes its charge
+from a 1 MHz `.ac`, in under a second of CPU. A planted via slip, which lands one bp5 unit on the
+bp6 track in the layout script alone, must fail LVS. The figures below are extracted, from
+`signoff run signoff/carray.toml` in the CI run that the results quote.
+
+| check or row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic | no error | 0 errors | | |
+| LVS | match | 512 devices and 19 ports match | | |
+| area | | 9896 um2 (102.7 x 96.4 um) | | |
+| wiring capacitance | | 2230 fF | | |
+| array_dnl | <= 0.3 LSB | 0.0419 | 0.0349 | 0.0509 |
+| top plate to vss | | 114.08 fF | 114.08 fF | 114.08 fF |
+| LVS, fault `carray_via_slip` | fails | bp6 reads 20 um2 against 16, bp5 12 against 16 | | |
+
+Magic extracts the wiring with one set of coefficients, so the wiring capacitance and the top
+plate's parasitic are the same at every corner, while the MIM units follow the kit's cap corner.
+A one-unit slip between the two 128-unit groups would change each by 0.8 %, inside LVS's 1 %
+tolerance on capacitance, which is why the planted slip moves a small group. The macro's
+configuration places both arrays extracted in every bench, with the routes outside them
+estimated in `spice/wires_cdac.spice`.
 
 ## Building and testing
 
@@ -203,8 +255,8 @@ and its figures are in the results table above.
 runs the typical conversion, printing the eight codes. `make logic` runs the logic's
 self-checking bench and reset test in Icarus, `make flow` the stock OpenROAD flow on sar_ctrl,
 and `make plots` draws the datasheet's curves from the last `signoff run` of the macro.
-`make layout` draws the front end with Magic into `build/layout/frontend.gds`, and
-`make layout-png` renders it with KLayout. `make test`
+`make layout` draws the front end and the CDAC array with Magic into `build/layout/`, and
+`make layout-png` renders them with KLayout (the two layout pictures in `doc/` are its output). `make test`
 runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
 `signoff run` on each configuration in `signoff/`. `make crossings` and `make mismatch` run the
 configurations in `corners/`. CI leaves them out because they take 13 and 82 CPU minutes, and the
@@ -223,7 +275,7 @@ is listed in `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: bootsw, topsw, carray, bpdrv, c1drv, bias, preamp, latch |
-| `layout/` | the Magic script that draws the front end |
+| `layout/` | the Magic scripts that draw the front end and the CDAC array |
 | `spice/` | levels above: frontend, cdac, comparator, decoupling, apusar, and the wire estimates |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `model/` | the real-number model, `apusar_model.sv`, around sar_ctrl |
@@ -231,6 +283,6 @@ is listed in `signoff/pending`, which CI prints.
 | `benches/` | ngspice testbenches, the shared board fixture, and the SystemVerilog benches of the model and the logic |
 | `scripts/` | measurement code (code errors, SFDR, CDAC weights), the model's benches, the logic bench and flow scripts, and the plots |
 | `tests/` | tcltest cases for the measurement code, and the planted faults |
-| `signoff/` | the configurations of the macro and the front end, the locked limits and the open items |
+| `signoff/` | the configurations of the macro, the front end and the array, the locked limits and the open items |
 | `corners/` | crossing and mismatch configurations, run outside CI |
 | `doc/` | datasheet, design review table, design failures, corner crossings and mismatch, and the plots |

@@ -64,62 +64,61 @@ eoc    ____________________________________________________________----
 
 ## Performance
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 5faee27 on
-2026-12-24 from 17:48 to 18:38 UTC: `signoff run signoff/apusar.toml` and
-`signoff run signoff/frontend.toml`, both SIGNOFF PASS. The corners:
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 07c59cd on
+2026-12-25 from 03:20 to 04:26 UTC: `signoff run` of `signoff/apusar.toml`,
+`signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS. The corners:
 
 - tt is 1.8 V and 27 C.
 - ss_cold is 1.7 V and -20 C with high resistance and capacitance.
 - ff_hot is 1.9 V and 85 C with low resistance and capacitance.
 
-"Extracted" is the drawn front end (capacitance only) with every other block schematic and
-estimated wire loads. "Schematic" has no drawn block. "Model" is the real-number model with
-parameters that the same run measured on the extracted front end and schematic blocks at that
-corner and seed. A dash is a corner that the row does not name.
+"Extracted" is the drawn front end and both drawn CDAC arrays (capacitance only) with every
+other block schematic and the routes between blocks estimated. "Schematic" has no drawn block.
+"Model" is the real-number model with parameters that the same run measured on the extracted
+cells and schematic blocks at that corner and seed. A dash is a corner that the row does not name.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | conversion_typ | worst code error, eight stepped inputs | <= 1 LSB | extracted | 0 | - | - |
 | conversion | worst code error, eight stepped inputs | <= 2 LSB | extracted | 0 | 0 | 0 |
-| ripple | worst code shift under 100 mVpp supply ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
-| ripple_200mv (stretch) | the same under 200 mVpp, not repeatable (see below) | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
+| ripple_200mv (stretch) | the same under 200 mVpp | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 107.95 uW | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz | >= 66 dB | extracted | 110.99 dB | 89.60 dB | 111.59 dB |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz | >= 66 dB | extracted | 81.48 dB | 74.74 dB | 84.87 dB |
-| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0011 | 0.0034 | 0.0012 |
-| comparator_decision | decision time at 0.98 mV | <= 8 ns | schematic | - | 0.81 ns | - |
+| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 112.60 uW | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.85 | 107.71 | 111.48 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.15 | 76.66 | 84.29 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.111 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.090 | - | - |
-| missing_codes | missing codes in 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, -1 dBFS at 485.4 kHz | >= 57 dB | model | 60.11 dB | 60.27 dB | 59.88 dB |
-| sndr_59db (stretch) | the same | >= 59 dB | model | 60.11 dB | 60.27 dB | 59.88 dB |
-| model_agreement | worst code difference, model against transistors, eight conversions | <= 1 LSB | model and extracted | 0 | 0 | 0 |
-| logic_bench | self-checking bench failures around the model | 0 | RTL in Icarus | 0 | | |
-| logic_reset | outputs X or Z after reset | 0 | RTL in Icarus | 0 | | |
-| logic_setup_slack | worst setup slack, slow and fast Liberty, 5 % derate | >= 0 ns | routed sky130hd | 1.712 ns | | |
-| logic_hold_slack | worst hold slack, slow and fast Liberty, 5 % derate | >= 0 ns | routed sky130hd | 0.205 ns | | |
-| logic_route | detailed routing violations | 0 | routed sky130hd | 0 | | |
-| logic_power (stretch) | logic power at 16 MHz, typical Liberty | no limit | routed sky130hd | 108 uW | | |
+| array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
+| missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.71 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.71 |
+| model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
+| logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
+| logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
+| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.712 | | |
+| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.205 | | |
+| logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
+| logic_power (stretch) | logic power at 16 MHz, uW | no limit | routed, sky130hd | 108 | | |
 
 The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners,
 and its figures stand in the tt column. Both planted faults of the macro's configuration were
-caught in the same run: `c8_unit_in_c7` failed the DNL row (1.056 LSB in sample 9) and
+caught in the same run: `c8_unit_in_c7` failed the DNL row (1.042 LSB in sample 12) and
 `c1_reversed` the logic bench (539 errors). The front end's two faults failed `boost_ratio`
-(0.602 to 0.657) and LVS.
+(0.602 to 0.657) and LVS, and the array's via slip failed the array's LVS.
 
-Every code read exactly at every corner, quiet and under 100 mVpp of ripple. The 200 mVpp row
-read 0 LSB at every corner in this run and in one before the model. In two other runs on the same
-circuit, one of them the second CI run on the documents of this datasheet (commit 467f8f1), the
-first conversion after reset read 0 for 512 at tt and 511 for 512 at ss_cold. The cause is not
-traced, so the row stands open in `signoff/pending` however a run reads it. That second run
-repeated every other figure of this table exactly.
+Every code read exactly at every corner, quiet and under 100 and 200 mVpp of ripple. Each
+conversion deck runs its quiet and ripple conversions in one transient, since the cosimulated
+logic keeps its state across ngspice's `reset`, which made the 200 mVpp case read the first
+conversion as 0 or 511 in two earlier whole runs.
 
 The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
 over its own pole and referred to its input. It is 205, 178 and 240 uV rms at tt, ss_cold and
 ff_hot with nominal devices (bench `model`). The latch behind a gain of about 9 is left out. The sampled noise is kT/C of each side's measured top-plate total,
-41.1, 34.4 and 49.6 uV rms differential at tt, ss_cold and ff_hot. Both are drawn from seeded Gaussians in the model.
+40.0, 33.6 and 48.0 uV rms differential at tt, ss_cold and ff_hot. Both are drawn from seeded Gaussians in the model.
 
 ## Linearity and the MSB coding
 
@@ -134,7 +133,8 @@ ngspice library of the same kit gives 1.4 %. For 20 samples, the expected worst 
 | 0.235 % (combined library) | 0.117 LSB | 0.075 LSB |
 | 1.4 % (older ngspice library) | 0.696 LSB | 0.444 LSB |
 
-The measured worst is 0.111 LSB. Binary MSBs meet the 0.6 LSB limit with the combined library's
+The measured worst is 0.151 LSB with both arrays extracted (0.111 LSB on the schematic arrays in
+the CI run of 5faee27). Binary MSBs meet the 0.6 LSB limit with the combined library's
 figure, with margin, so the thermometer decoder and its 7 extra drivers a side are not needed.
 Under the older library's figure the binary array would sit near 0.7 LSB.
 
@@ -142,9 +142,9 @@ Under the older library's figure the binary array would sit near 0.7 LSB.
 
 ## Dynamic performance
 
-The worst SNDR is 59.88 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
-noise is highest. The least at tt and ss_cold is 60.11 and 60.27 dB. Quantisation alone gives
-60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.2 to 1.1 dB
+The worst SNDR is 59.71 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+noise is highest. The least at tt and ss_cold is 60.07 and 60.27 dB. Quantisation alone gives
+60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.3 to 1.3 dB
 over the 30 samples. The model run that the
 plot shows is sample 1 at ff_hot, 1024 coherent conversions at 497/1024 MHz.
 
@@ -175,7 +175,7 @@ below gate nothing.
 These come from the bench `comparator_offset` (schematic comparator with its wire loads,
 bisection to 19.5 uV) in `make mismatch` on 2026-12-24 at 06:28 UTC, seeds 1 to 20. On nominal
 devices it reads within 0.010 mV of zero. In the CI run's SNDR samples, which measure each
-sample's offset on its own comparator, it lay between -4.11 and +2.37 mV.
+sample's offset on its own comparator, it lay between -3.88 and +2.37 mV.
 
 The same `make mismatch` run converted the eight stepped inputs on transistors in three samples
 at tt (bench `convert_quiet`). Sample 1 read every code 1 LSB low, sample 3 read every code
@@ -187,27 +187,30 @@ cost of a storage phase in the sixteen cycles; it is a later option and not buil
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s is 107.95 uW on transistors with
-the extracted front end. By block, at tt:
+Power from the supply and reference pins at tt, 27 C, 1 MS/s is 112.60 uW on transistors with
+the extracted front end and arrays. By block, at tt:
 
 | block | power | source |
 |---|---|---|
 | bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt |
 | latch and its clock buffer | 5.1 uW (2.8 uA) | bench `comparator` at tt less the above |
-| drivers, boost, top-plate switches, references, leakage | 15.5 uW | `convert` power less the comparator |
+| drivers, boost, top-plate switches, references, leakage | 20.1 uW | `convert` power less the comparator |
 | SAR logic (sky130hd, routed) | 108 uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
 
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
-leaves it out. With it the macro draws about 216 uW, within the 400 uW limit.
+leaves it out. With it the macro draws about 221 uW, within the 400 uW limit.
 
 ## Area
 
 The drawn front end (both bootstrapped switches with their boost capacitors and the top-plate
-switches) is 193.7 x 67.6 um, 13089 um2 (`signoff run signoff/frontend.toml`). The CDAC,
-drivers and comparator are not drawn yet. The routed logic has 325 cells with
+switches) is 193.7 x 71.2 um, 13786 um2, and each CDAC array is 102.7 x 96.4 um, 9896 um2, so
+the two arrays take 19793 um2 (`signoff run` of `signoff/frontend.toml` and
+`signoff/carray.toml`). The drivers and comparator are not drawn yet. The routed logic has 325 cells with
 3402 um2 of cell area.
 
 ![Front-end layout](frontend_layout.png)
+
+![CDAC array layout, one side](carray_layout.png)
 
 ## Stability and start-up
 

@@ -176,6 +176,30 @@ marked otherwise.
   arguments, and `$side.g` is not expanded in a node name. The deck builds each difference with
   `let` and braces the variable.
 
+- **Sampler SFDR at ss_cold 89.6 dB extracted, against 109.7 dB on the schematic** (bench
+  `sampler`, ss_cold, `signoff sim` on the front end extracted and on a copy of the configuration
+  without its layout). The loss is the third harmonic, -89.6 dBc (28.9 uV) against -109.7 dBc,
+  with the second at -98.0 dBc. One change a run on a copy of the extracted netlist:
+  | change at ss_cold | SFDR |
+  |---|---|
+  | no coupling from each boosted gate to the other side | 89.54 dB |
+  | no load on the boosted gates and boost capacitor tops | 89.51 dB |
+  | no parasitics on any bottom-plate strap | 108.21 dB |
+  | no parasitics on bpp0 and bpn0 alone | 107.69 dB |
+  | only the 10.0 fF between bpp0 and bpn0 removed | 98.23 dB |
+
+  So the cause is the C1 bottom plate, which settles to VCM through the VCM gate of c1drv (1 um
+  NMOS, 2 um PMOS), with little gate drive at ss_cold. Even without the straps' parasitics bpp0
+  is 6 mV from VCM 29 ns after den rises. The drawn C1 straps added 26.7 fF, 10 fF of it to the
+  other side's strap, which settles from the opposite side of VCM and so counts twice. Three
+  empty tracks on each side of each C1 strap cut bpp0 to 16.8 fF and the coupling to 3.8 fF, and
+  the SFDR rose to 93.25 dB at ss_cold and 111.44 dB at tt (extracted, `signoff sim`), with
+  `signoff/frontend.toml` still passing. A VCM gate four times as wide in c1drv (4 um NMOS, 8 um
+  PMOS) then read 108.6 dB at ss_cold on a copy of the same deck, and it is taken. With
+  both arrays extracted as well, the whole CI run of commit 07c59cd read 110.85, 107.71 and
+  111.48 dB at tt, ss_cold and ff_hot, with every conversion row unchanged. Before these two
+  fixes, a `signoff run` of commit 85a4ce6 with both arrays extracted read 86.38 dB at ss_cold.
+
 ## Array layout
 
 - **The small groups read 0.3188 LSB of weights DNL** (first drawn array, bench `carray`, tt,
