@@ -114,6 +114,10 @@ clone's CPU apart, but the clone's `make` ended while `make test` was still runn
 30 minutes) is inside
 the 425 minutes and the separate line read 0 s. That stands in `signoff/pending`.
 
+A second whole run, `.ci/run` with `CI=true` on a clean clone of commit c11bf3c (documents and
+the pending list only), ended SIGNOFF PASS for all three configurations again, and `make test`
+took 3678 s (61 minutes) and 22731 s (378 minutes) of CPU. Its fresh clone's `make` passed.
+
 This is over the 49 minutes of the last whole run before the array was drawn and over the
 specification's aim of 30 minutes, within CI's hard limit of 120, and the row `ci_time` of
 `signoff/pending` keeps it open. By the run folders' times, each of the six `convert` and
