@@ -37,9 +37,9 @@ build/cosim/sar_cosim.so: $(RTL)
 # TYPICAL CONVERSION
 # The macro's configuration simulates every drawn cell from its layout, so the GDS comes first.
 convert: netlists cosim layout
-	signoff sim signoff/apusar.toml convert --corner tt
+	signoff sim signoff/apusar.toml convert_quiet --corner tt
 	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
-		build/signoff/apusar.sim.convert/spec/convert/tt/codes.txt
+		build/signoff/apusar.sim.convert_quiet/spec/convert_quiet/tt/codes.txt
 
 # LOGIC AROUND THE MODEL
 logic:
@@ -52,28 +52,20 @@ KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 layout: build/layout/frontend.gds build/layout/carray.gds
 
-build/layout/frontend.gds: layout/frontend.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl
 	@mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl < /dev/null > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/magic.log; exit 1; }
-
-build/layout/carray.gds: layout/carray.tcl
-	@mkdir -p build/layout
-	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/carray.tcl < /dev/null > build/layout/carray.log 2>&1 \
-		|| { tail -20 build/layout/carray.log; exit 1; }
-	@test -s $@ || { tail -20 build/layout/carray.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
 layout-png: build/layout/frontend.png build/layout/carray.png
 
-build/layout/frontend.png: build/layout/frontend.gds scripts/layout_png.py
-	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS)
-	@test -s $@
+# The array's picture has its own size; the front end's takes the script's default.
+build/layout/carray.png: LAYOUT_SIZE := -rd size=1000x940
 
-build/layout/carray.png: build/layout/carray.gds scripts/layout_png.py
-	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS) -rd size=1000x940
+build/layout/%.png: build/layout/%.gds scripts/layout_png.py
+	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS) $(LAYOUT_SIZE)
 	@test -s $@
 
 # LOGIC FLOW
@@ -91,11 +83,28 @@ test: unit signoff
 unit:
 	tclsh tests/all.tcl
 
+# The small configurations run beside the macro's, one core each, and every verdict counts.
+SIGNOFF_CORES ?= $(shell nproc)
+SMALL_CONFIGS := $(filter-out signoff/apusar.toml,$(CONFIGS))
+
 signoff: netlists cosim layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p build/logs
+	@set --; \
+	for config in $(SMALL_CONFIGS); do \
+		echo "signoff run $$config -j 1, beside the macro's"; \
+		signoff run $$config -j 1 > build/logs/$$(basename $$config .toml).log 2>&1 & \
+		set -- "$$@" $$!; \
+	done; \
+	status=0; \
+	echo "signoff run signoff/apusar.toml -j $(SIGNOFF_CORES)"; \
+	signoff run signoff/apusar.toml -j $(SIGNOFF_CORES) || status=1; \
+	for config in $(SMALL_CONFIGS); do \
+		wait $$1 || status=1; \
+		shift; \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # CORNER RUNS OUTSIDE CI
 # Three cores at most, so that the runs share the machine with other work.

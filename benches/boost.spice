@@ -4,7 +4,7 @@ front end alone: boosted gate drive at the sampling instant
 .include build/xschem/carray.spice
 
 * SUPPLY AND REFERENCES
-xsupply vdd vss fixture_supply
+xsupply vdd vss 0 fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
@@ -23,7 +23,9 @@ xinn innsrc vinn fixture_input
 vsmpt smptsrc 0 pulse(0 {vdd} 1u 0.1n 0.1n 218.75n 1u)
 vsmpb smpbsrc 0 pulse(0 {vdd} 1u 0.1n 0.1n 250n 1u)
 actrlin [smptsrc smpbsrc] [smptd smpbd] fixture_adc
-actrl [smptd smpbd] [smpt smpb] fixture_dac
+actrl [smptd smpbd] [smpt_cell smpb_cell] fixture_dac
+rsmpt smpt_cell smpt {rcell}
+rsmpb smpb_cell smpb {rcell}
 
 * FRONT END ON BOTH ARRAYS
 xdut vinp vinn vtp vtn vcm smpt smpb

@@ -6,7 +6,8 @@ bootstrapped switch: stress, on-resistance and tracking
 .param vrip=0.1 tlead=20n
 .csparam ripple_half={0.5/frip}
 .csparam tlead={tlead}
-xsupply vdd vss fixture_supply
+xsupply vdd vss ripple fixture_supply
+xripple ripple fixture_ripple
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
@@ -14,7 +15,8 @@ xdecap vdd vss vrefp vrefn vcm decoupling
 
 vsmp smpsrc 0 pulse(0 {vdd} 1u 1n 1n 250n 1u)
 asmpin [smpsrc] [smpd] fixture_adc
-asmp [smpd] [smp] fixture_dac
+asmp [smpd] [smp_cell] fixture_dac
+rsmp smp_cell smp {rcell}
 
 * SWITCH UNDER TEST
 * The input steps by 1 V tlead before each track, so the plates start 1 V away from vin.

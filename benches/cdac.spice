@@ -6,7 +6,7 @@ CDAC settling and hold leakage
 .include spice/decoupling.spice
 
 * SUPPLY AND REFERENCES
-xsupply vdd vss fixture_supply
+xsupply vdd vss 0 fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
@@ -21,7 +21,11 @@ vpa9 pa9_v 0 pwl(0 {vdd} {tc9} {vdd} {tc9+10p} 0)
 vnb9 nb9_v 0 pwl(0 0 {tc9} 0 {tc9+10p} {vdd})
 vp1d p1d_v 0 pwl(0 0 {tc1} 0 {tc1+10p} {vdd})
 aden [den_v pa9_v nb9_v p1d_v] [den_d pa9_d nb9_d p1d_d] fixture_adc
-adac [den_d pa9_d nb9_d p1d_d] [den pa9 nb9 p1d] fixture_dac
+adac [den_d pa9_d nb9_d p1d_d] [den_cell pa9_cell nb9_cell p1d_cell] fixture_dac
+rden den_cell den {rcell_den}
+rpa9 pa9_cell pa9 {rcell}
+rnb9 nb9_cell nb9 {rcell}
+rp1d p1d_cell p1d {rcell}
 
 * DAC
 xcdac vtp vtn

@@ -13,7 +13,7 @@ comparator decision time at 0.98 mV
 .param tflip={tclk0 + 0.75 * tclk}
 
 * DUT
-xsupply vdd vss fixture_supply
+xsupply vdd vss 0 fixture_supply
 xclock clk fixture_clock
 xcomp inp inn clk q qb vdd vss comparator
 xwires inp inn xcomp.outp xcomp.outn clk q qb vss wires_comparator

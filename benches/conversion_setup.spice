@@ -23,14 +23,14 @@
 * conversion, and Gear integration passes it.
 * The latch nodes hold a few femtocoulombs, under the default charge tolerance of 10 fC, so the
 * step control ignored them and took 60 ps steps through a regeneration of about 100 ps. At
-* ff_hot that flipped a decision at 50 mV of preamp output. A charge tolerance of 0.1 fC lets
-* the latch nodes set the step.
-.option klu method=gear chgtol=1e-16
+* ff_hot that flipped a decision at 50 mV of preamp output (998 read as 995). A tolerance of
+* 6 fC is the loosest tried that decides every compare right at every corner.
+.option klu method=gear chgtol=6e-15
 
 * BOARD
 xinp inp_source vinp fixture_input
 xinn inn_source vinn fixture_input
-xsupply vdd vss ripple fixture_supply_driven
+xsupply vdd vss ripple fixture_supply
 xvrefp vrefp fixture_reference level={vrefp_level}
 xvrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
@@ -46,8 +46,48 @@ alogic [dclk drst_n dq]
 +  dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dp1u dp1d dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] sar_logic
 adrive [dsmpt dsmpb dden dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2
 +  dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dp1u dp1d]
-+ [smpt smpb den pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 na9 na8 na7 na6 na5 na4 na3 na2
-+  nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 p1u p1d] fixture_dac
++ [smpt_cell smpb_cell den_cell pa9_cell pa8_cell pa7_cell pa6_cell pa5_cell pa4_cell pa3_cell pa2_cell pb9_cell pb8_cell pb7_cell pb6_cell pb5_cell pb4_cell pb3_cell pb2_cell
++  na9_cell na8_cell na7_cell na6_cell na5_cell na4_cell na3_cell na2_cell nb9_cell nb8_cell nb7_cell nb6_cell nb5_cell nb4_cell nb3_cell nb2_cell p1u_cell p1d_cell] fixture_dac
+
+* output resistance of the driving cells
+rsmpt smpt_cell smpt {rcell}
+rsmpb smpb_cell smpb {rcell}
+rden den_cell den {rcell_den}
+rpa9 pa9_cell pa9 {rcell}
+rpa8 pa8_cell pa8 {rcell}
+rpa7 pa7_cell pa7 {rcell}
+rpa6 pa6_cell pa6 {rcell}
+rpa5 pa5_cell pa5 {rcell}
+rpa4 pa4_cell pa4 {rcell}
+rpa3 pa3_cell pa3 {rcell}
+rpa2 pa2_cell pa2 {rcell}
+rpb9 pb9_cell pb9 {rcell}
+rpb8 pb8_cell pb8 {rcell}
+rpb7 pb7_cell pb7 {rcell}
+rpb6 pb6_cell pb6 {rcell}
+rpb5 pb5_cell pb5 {rcell}
+rpb4 pb4_cell pb4 {rcell}
+rpb3 pb3_cell pb3 {rcell}
+rpb2 pb2_cell pb2 {rcell}
+rna9 na9_cell na9 {rcell}
+rna8 na8_cell na8 {rcell}
+rna7 na7_cell na7 {rcell}
+rna6 na6_cell na6 {rcell}
+rna5 na5_cell na5 {rcell}
+rna4 na4_cell na4 {rcell}
+rna3 na3_cell na3 {rcell}
+rna2 na2_cell na2 {rcell}
+rnb9 nb9_cell nb9 {rcell}
+rnb8 nb8_cell nb8 {rcell}
+rnb7 nb7_cell nb7 {rcell}
+rnb6 nb6_cell nb6 {rcell}
+rnb5 nb5_cell nb5 {rcell}
+rnb4 nb4_cell nb4 {rcell}
+rnb3 nb3_cell nb3 {rcell}
+rnb2 nb2_cell nb2 {rcell}
+rp1u p1u_cell p1u {rcell}
+rp1d p1d_cell p1d {rcell}
+
 aobserve [dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 eoc] fixture_dac
 aqb [qb] [dqb] fixture_adc
 

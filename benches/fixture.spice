@@ -1,6 +1,6 @@
 * BOARD AND PACKAGE
 * Shared by every bench: node 0 is the board ground, vdd and vss are on chip.
-* Ripple is a square wave in series with the board supply, ahead of the package.
+* Ripple is a voltage in series with the board supply, ahead of the package.
 
 .param vrip=0 trip=0 frip=1.3e6
 .param vrefp_level=1.4 vrefn_level=0.4 vcm_level=0.9
@@ -12,23 +12,19 @@ rpkg board mid 0.2
 lpkg mid chip 2n
 .ends fixture_package
 
-* supply with ripple
-.subckt fixture_supply vdd vss
-vdc dc 0 {vdd}
-vrip board dc pulse({-vrip/2} {vrip/2} {trip} 2n 2n {0.5/frip-2n} {1/frip})
-xvdd board vdd fixture_package
-xvss 0 vss fixture_package
-.ends fixture_supply
-
-* supply with ripple driven from the node ripple
-* For ripple that starts late or changes phase within one transient, the bench drives ripple
-* against board ground.
-.subckt fixture_supply_driven vdd vss ripple
+* supply, with ripple driven from the node ripple against board ground
+* A quiet bench ties ripple to 0.
+.subckt fixture_supply vdd vss ripple
 vdc dc 0 {vdd}
 eripple board dc ripple 0 1
 xvdd board vdd fixture_package
 xvss 0 vss fixture_package
-.ends fixture_supply_driven
+.ends fixture_supply
+
+* square-wave ripple for the node ripple
+.subckt fixture_ripple ripple
+vripple ripple 0 pulse({-vrip/2} {vrip/2} {trip} 2n 2n {0.5/frip-2n} {1/frip})
+.ends fixture_ripple
 
 * reference with board decoupling
 .subckt fixture_reference chip level=0.9
@@ -48,12 +44,18 @@ lsrc mid chip 2n
 cpad chip 0 1p
 .ends fixture_input
 
-* 16 MHz clock
+* 16 MHz clock, through a pin like any input
 .subckt fixture_clock chip
 vclk src 0 pulse(0 {vdd} {tclk0} 1n 1n {tclk/2-1n} {tclk})
-rsrc src chip 50
+xpin src chip fixture_input
 .ends fixture_clock
 
-* logic into the macro's own buffers
+* LOGIC INTO THE MACRO'S OWN BUFFERS
+* The routed sar_ctrl drives den through sky130_fd_sc_hd__buf_2 and every other pin through the
+* hold buffer sky130_fd_sc_hd__clkdlybuf4s15_1. A bridge stands for the cell's switching, and a
+* resistor from it to the pin for its output resistance, the slope of delay against load in the
+* kit's tt_025C_1v80 Liberty between 10 and 160 fF: 3.3 kohm rising and 1.6 to 1.9 kohm falling
+* for buf_2, 6.5 and 5.5 kohm for clkdlybuf4s15_1, each pair averaged.
+.param rcell_den=2.5k rcell=6k
 .model fixture_dac dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 .model fixture_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)

@@ -31,7 +31,7 @@ vinn_source inn_source 0 pwl(0 {vneg(input0)}
 * at it, and it stays high from there through the next conversion's sampling, so the phase steps
 * without an edge of its own. Before the c12 conversion it rises from zero a whole period ahead
 * of that edge, 23 ns before c0, and in each conversion that steps the input it returns to zero
-* halfway through.
+* halfway through. The list covers the first input's five conversions and repeats for the others.
 vripple ripple 0 pwl(
 + 0 0
 + {hit(1,12,2)} 0 {hit(1,12,2)+2n} {high}
@@ -42,21 +42,7 @@ vripple ripple 0 pwl(
 + {hit(3,14,1)} {high} {hit(3,14,1)+2n} {low}
 + {hit(3,14,0)} {low} {hit(3,14,0)+2n} {high}
 + {midway(4)} {high} {midway(4)+2n} 0
-+ {hit(6,12,2)} 0 {hit(6,12,2)+2n} {high}
-+ {hit(6,12,1)} {high} {hit(6,12,1)+2n} {low}
-+ {hit(6,12,0)} {low} {hit(6,12,0)+2n} {high}
-+ {hit(7,13,1)} {high} {hit(7,13,1)+2n} {low}
-+ {hit(7,13,0)} {low} {hit(7,13,0)+2n} {high}
-+ {hit(8,14,1)} {high} {hit(8,14,1)+2n} {low}
-+ {hit(8,14,0)} {low} {hit(8,14,0)+2n} {high}
-+ {midway(9)} {high} {midway(9)+2n} 0
-+ {hit(11,12,2)} 0 {hit(11,12,2)+2n} {high}
-+ {hit(11,12,1)} {high} {hit(11,12,1)+2n} {low}
-+ {hit(11,12,0)} {low} {hit(11,12,0)+2n} {high}
-+ {hit(12,13,1)} {high} {hit(12,13,1)+2n} {low}
-+ {hit(12,13,0)} {low} {hit(12,13,0)+2n} {high}
-+ {hit(13,14,1)} {high} {hit(13,14,1)+2n} {low}
-+ {hit(13,14,0)} {low} {hit(13,14,0)+2n} {high})
++ {5*tconv} 0) r=0
 
 * Maximum step 5 ns, as in the stepped conversions, so the 1 ns print step does not cap it.
 .tran 1n {begin(14)+10n} 0 5n

@@ -11,7 +11,8 @@
 .param fin={31/64*1e6} amplitude=0.4456
 
 * SUPPLY AND REFERENCES
-xsupply vdd vss fixture_supply
+xsupply vdd vss ripple fixture_supply
+xripple ripple fixture_ripple
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}
@@ -32,7 +33,12 @@ vden densrc 0 pulse(0 {vdd} 1.28125u 0.1n 0.1n 687.5n 1u)
 vlow lowsrc 0 0
 vhigh highsrc 0 {vdd}
 actrlin [smptsrc smpbsrc densrc lowsrc highsrc] [smptd smpbd dend lowd highd] fixture_adc
-actrl [smptd smpbd dend lowd highd] [smpt smpb den low high] fixture_dac
+actrl [smptd smpbd dend lowd highd] [smpt_cell smpb_cell den_cell low_cell high_cell] fixture_dac
+rsmpt smpt_cell smpt {rcell}
+rsmpb smpb_cell smpb {rcell}
+rden den_cell den {rcell_den}
+rlow low_cell low {rcell}
+rhigh high_cell high {rcell}
 
 * FRONT END ON THE CDAC, HOLD STATE
 * The drivers hold the state that sar_ctrl sets at c4: pa and na high, pb and nb low, C1 on VCM.

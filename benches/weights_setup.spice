@@ -7,7 +7,7 @@
 .csparam vdd_level={vdd}
 
 * SUPPLY AND REFERENCES
-xsupply vdd vss fixture_supply
+xsupply vdd vss 0 fixture_supply
 xrefp vrefp fixture_reference level={vrefp_level}
 xrefn vrefn fixture_reference level={vrefn_level}
 xvcm vcm fixture_reference level={vcm_level}

@@ -3,6 +3,7 @@ units internal
 snap internal
 
 set root [pwd]
+source $root/layout/geometry.tcl
 file mkdir build/layout/carray
 cd build/layout/carray
 foreach old [glob -nocomplain *.mag] { file delete $old }
@@ -12,7 +13,6 @@ box 0 0 0 0
 # SIZES
 # Internal units, 200 per um. Positions are capm centres: column c and row r of the
 # active grid sit at (c * pitch_x, r * pitch_y).
-set grid 200
 set columns 22
 set rows 24
 set pitch_x 780
@@ -30,40 +30,6 @@ set collector_pitch 100
 set plate_left -240
 set plate_right 300
 set plate_half 240
-
-# GEOMETRY HELPERS
-proc paint_box {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc paint_square {layer x y s} {
-    set h [expr {$s / 2}]
-    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $s - $h}] [expr {$y + $s - $h}]
-}
-
-proc via1_at {x y} {
-    paint_square metal1 $x $y 64
-    paint_square metal2 $x $y 64
-    paint_square via1 $x $y 52
-}
-
-proc via2_at {x y} {
-    paint_box metal2 [expr {$x - 40}] [expr {$y - 32}] [expr {$x + 40}] [expr {$y + 32}]
-    paint_square metal3 $x $y 80
-    paint_square via2 $x $y 56
-}
-
-proc via3_at {x y} {
-    paint_square metal3 $x $y 80
-    paint_square metal4 $x $y 80
-    paint_square via3 $x $y 64
-}
-
-proc label_at {name layer x y} {
-    box [expr {$x - 20}] [expr {$y - 20}] [expr {$x + 20}] [expr {$y + 20}]
-    label $name c $layer
-}
 
 # UNIT CELL
 # The kit's generator draws the 2 x 2 um unit with a bottom-plate contact on metal 4 at the

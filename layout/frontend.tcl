@@ -3,6 +3,7 @@ units internal
 snap internal
 
 set root [pwd]
+source $root/layout/geometry.tcl
 file mkdir build/layout
 cd build/layout
 foreach old [glob -nocomplain *.mag] { file delete $old }
@@ -12,7 +13,6 @@ box 0 0 0 0
 # SIZES
 set boost_half {24 12}                  ;# bootsw CBA and CBB, w l in um
 set top_cap {16 16}                     ;# topsw CB
-set grid 200                            ;# internal units per um
 set track_pitch 0.6
 set gate_track_pitch 1.5
 set track_width 0.32
@@ -85,38 +85,7 @@ set boost_p {smp smpb vin vinp vdd vdd vss vss}
 set boost_n {smp smpb vin vinn vdd vdd vss vss}
 set top_ports {smp smpt vin vcm vdd vdd vss vss}
 
-# GEOMETRY HELPERS
-proc i {um} { return [expr {int(round($um * $::grid))}] }
-
-proc paint_box {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-# square of side s (internal units) centred on x y
-proc paint_square {layer x y s} {
-    set h [expr {$s / 2}]
-    paint_box $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $s - $h}] [expr {$y + $s - $h}]
-}
-
-proc via1_at {x y} {
-    paint_square metal1 $x $y [i 0.32]
-    paint_square metal2 $x $y [i 0.32]
-    paint_square via1 $x $y [i 0.26]
-}
-
-proc via2_at {x y} {
-    paint_box metal2 [expr {$x - [i 0.2]}] [expr {$y - [i 0.16]}] [expr {$x + [i 0.2]}] [expr {$y + [i 0.16]}]
-    paint_square metal3 $x $y [i 0.4]
-    paint_square via2 $x $y [i 0.28]
-}
-
-proc via3_at {x y} {
-    paint_square metal3 $x $y [i 0.4]
-    paint_square metal4 $x $y [i 0.4]
-    paint_square via3 $x $y [i 0.32]
-}
-
+# SHAPE HELPERS
 proc bounds {rects} {
     set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
     foreach r $rects {
@@ -743,8 +712,7 @@ foreach {net channel} $labels {
     lassign [dict get $tracks $channel $net] k x1 x2
     set y [dict get $track_y $channel $net]
     set x [expr {[string match bpn* $net] ? $x2 - [i 0.3] : $x1 + [i 0.3]}]
-    box [expr {$x - [i 0.1]}] [expr {$y - [i 0.1]}] [expr {$x + [i 0.1]}] [expr {$y + [i 0.1]}]
-    label [string map {. _} $net] c metal2
+    label_at [string map {. _} $net] metal2 $x $y
 }
 
 # OUTPUT

@@ -52,6 +52,24 @@ proc codes::code_error {table run} {
     return $worst
 }
 
+# The error of the one conversion of a run whose ideal code is given.
+proc codes::error_at {table run ideal} {
+    if {![dict exists $table $run]} {
+        error "run $run is missing"
+    }
+    set found {}
+    dict for {index entry} [dict get $table $run] {
+        lassign $entry expected code
+        if {$expected == $ideal} {
+            lappend found [expr {abs($code - $ideal)}]
+        }
+    }
+    if {[llength $found] != 1} {
+        error "run $run holds [llength $found] conversions of $ideal, not one"
+    }
+    return [lindex $found 0]
+}
+
 # A disturbed run must hold exactly the conversions of the reference run.
 proc codes::worst_shift {table reference runs} {
     if {![dict exists $table $reference]} {
@@ -114,6 +132,8 @@ proc codes::main {bench folder} {
     if {$bench eq "convert"} {
         puts "code_err_lsb = [code_error $table quiet]"
         puts "ripple_shift_lsb = $shift"
+        # The quiet 998 once read 995 at ff_hot under a loose charge tolerance.
+        puts "accuracy_case_err_lsb = [error_at $table quiet 998]"
     } else {
         puts "shift_lsb = $shift"
     }

@@ -26,6 +26,12 @@ test codes-error-2 {a code below its ideal counts as much as one above} -body {
     list [codes::code_error $low quiet] [codes::code_error $high quiet]
 } -result {3 3}
 
+test codes-at-1 {error of the conversion with a given ideal code, either sign} -body {
+    set table [codes::read_table $cases/codes_typical.txt]
+    list [codes::error_at $table quiet 998] [codes::error_at $table quiet 26] \
+        [codes::error_at $table phase1 998]
+} -result {2 1 1}
+
 # BAD INPUT
 test codes-bad-1 {a missing table fails} -body {
     codes::read_table $cases/codes_absent.txt
@@ -82,5 +88,26 @@ test codes-main-5 {convert_quiet with a disturbed run fails} -body {
     close $handle
     codes::main convert_quiet $folder
 } -returnCodes error -result {bench convert_quiet holds a disturbed run}
+
+test codes-bad-6 {an ideal code that a run does not hold fails} -body {
+    codes::error_at [codes::read_table $cases/codes_typical.txt] quiet 640
+} -returnCodes error -result {run quiet holds 0 conversions of 640, not one}
+
+test codes-bad-7 {an ideal code held twice fails} -body {
+    set table [dict create quiet [dict create 0 {998 998} 1 {998 997}]]
+    codes::error_at $table quiet 998
+} -returnCodes error -result {run quiet holds 2 conversions of 998, not one}
+
+test codes-main-6 {the convert figures, as printed} -body {
+    set folder [makeDirectory codes_run]
+    set handle [open $cases/codes_quiet.txt r]
+    set text [read $handle]
+    close $handle
+    regsub -all -line {^quiet (\d+) (\d+) (\d+)$} $text {ripple \1 \2 \3} ripple
+    set handle [open [file join $folder codes.txt] w]
+    puts -nonewline $handle $text$ripple
+    close $handle
+    codes::main convert $folder
+} -output "code_err_lsb = 2\nripple_shift_lsb = 0\naccuracy_case_err_lsb = 0\n"
 
 cleanupTests
