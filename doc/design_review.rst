@@ -4,11 +4,12 @@ Design review
 The plan was reviewed before any design work by reviewers who worked concrete cases through it
 by hand. A second review of the plan added case S1. Each finding below has its failing case, its
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
-the first whole circuit added F1 to F8, and a review of the built specification added G1 to G9.
-"The last whole CI run" is the run that the results table of the README and the datasheet quote,
-`.ci/run` on a clean clone of commit 07c59cd on 2026-12-25. Its benches run the front end and both CDAC arrays
-extracted from their layouts and every other block as a schematic with estimated wire loads.
-Figures from before the layouts are schematic.
+the first whole circuit added F1 to F8, a review of the built specification added G1 to G9, and a
+review of the drawn array added H1 to H6. "The last whole CI run" is the run that the results
+table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 5279942 on
+2026-12-25. Its benches run the front end and both CDAC arrays extracted from their layouts and
+every other block as a schematic with estimated wire loads. Figures from before the layouts are
+schematic.
 
 .. list-table::
    :header-rows: 1
@@ -32,15 +33,15 @@ Figures from before the layouts are schematic.
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.024, 0.029
-       and 0.015 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.043, 0.039
+       and 0.014 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
        show. Near Nyquist it modulates the tracking lag.
      - costs a row
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
-     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 81.15, 76.66 and 84.29 dB at
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 80.93, 76.66 and 84.27 dB at
        tt, ss_cold and ff_hot in the last whole CI run, extracted front end and arrays. The planted fault that
        cuts the boost capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
@@ -67,16 +68,16 @@ Figures from before the layouts are schematic.
        VREFN to VSS is depleted at 0.4 V.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
-     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.071,
-       0.077 and 0.068 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.072,
+       0.078 and 0.068 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
      - minor
      - Damped VDD decap. The stress budget is 1.95 V on the magnitude of Vgs, Vgd and Vds in
        steady state.
-     - ``convert`` prints ``vdd_peak_v`` in the ripple run: 1.963 V at ff_hot in the last whole CI
-       run, 13 mV over the 1.95 V of the supply with ripple. Bench ``bootsw`` prints the peak Vgd at
+     - ``convert`` prints ``vdd_peak_v`` in the ripple run: 1.964 V at ff_hot in the last whole CI
+       run, 14 mV over the 1.95 V of the supply with ripple. Bench ``bootsw`` prints the peak Vgd at
        the start of tracking and the steady-state stress, which skips 20 ns after each edge of
        smp, of the input step and of the ripple. At ff_hot (schematic, ``signoff sim``) it reads
        1.95004 V, the on-chip supply itself at 1.9 V plus 50 mV of ripple across a plain
@@ -87,8 +88,8 @@ Figures from before the layouts are schematic.
      - minor
      - Budget restated; the preamp stays near 50 uA.
      - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
-       is 60.07, 60.27 and 59.71 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
-       with a preamp noise estimate of 205, 178 and 240 uV. Power is 112.60 uW at tt on
+       is 60.07, 60.27 and 59.70 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 205, 178 and 240 uV. Power is 112.63 uW at tt on
        transistors with the extracted front end and arrays, and the routed logic adds 108 uW (flow).
    * - R9
      - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
@@ -102,9 +103,11 @@ Figures from before the layouts are schematic.
      - 200 mV ripple in its own deck, one ngspice start a sample in the model benches.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
        whole runs of the first circuit, 22 and 23 minutes after F2, 49 minutes (298 CPU minutes)
-       with the model, and 65 minutes (425 CPU minutes) in the last whole CI run, with the arrays
-       drawn and single-transient conversion decks. The model benches take about 79 CPU minutes, each sample one ngspice start. The aim of 30 minutes is missed and stands in
-       ``signoff/pending`` (see F2).
+       with the model, 65 minutes (425 CPU minutes) with the arrays drawn and single-transient
+       conversion decks (run of 07c59cd), and after H1 26 minutes (171 CPU minutes) in the last
+       whole CI run, with 29 and 31 minutes (179 and 198 CPU minutes) in two earlier runs of the
+       same sources. The model benches take 57 CPU minutes of it, each sample one ngspice start.
+       The aim of 30 minutes is met in the last whole CI run.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -141,8 +144,9 @@ Figures from before the layouts are schematic.
      - ``.ci/run`` prints the wall and CPU minutes of ``make test``: 22 and 23 minutes of wall
        time and 147 and 151 CPU minutes in the two whole CI runs before the model, within the
        30-minute aim on 8 cores. With the model and the logic flow a whole CI run took 49 minutes and
-       298 CPU minutes, and the last whole CI run 65 minutes and 425 CPU minutes. The aim is
-       missed and stands open as ``ci_time`` in ``signoff/pending``.
+       298 CPU minutes, and the run of 07c59cd with the arrays drawn 65 minutes and 425 CPU minutes.
+       After H1 the last whole CI run took 26 minutes and 171 CPU minutes, within the aim, and
+       two earlier runs of the same sources 29 and 31 minutes (179 and 198 CPU minutes).
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
@@ -161,7 +165,7 @@ Figures from before the layouts are schematic.
        takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
        largest 4.1 mV (schematic). In the last whole CI run the 30 SNDR samples took offsets
-       from -3.88 to +2.37 mV, and row ``sndr`` held at 59.71 dB or more.
+       from -3.92 to +2.39 mV, and row ``sndr`` held at 59.70 dB or more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.
@@ -175,15 +179,15 @@ Figures from before the layouts are schematic.
      - minor
      - Segments 0 to 8 are 0.84 um in two fingers, and 9 to 12 have two fingers too.
      - LVS of the drawn front end (80 devices match), and row ``sampler_sfdr`` on the extracted
-       front end: 110.85, 107.71 and 111.48 dB at tt, ss_cold and ff_hot in the last whole CI run.
+       front end: 111.36, 108.14 and 110.83 dB at tt, ss_cold and ff_hot in the last whole CI run.
    * - F7
      - A boost capacitor cut to a quarter moves the 64-sample ripple spur by about 5 dB against
        13 dB of margin, so no row of the macro catches it.
      - minor
      - The fault patches the schematic and the layout script together and is aimed at the front
        end's own row ``boost_ratio``, the boosted gate drive as smpt falls.
-     - Fault ``boost_quarter`` of ``signoff/frontend.toml``: 0.632, 0.657 and 0.602 against 0.874,
-       0.885 and 0.860 clean at tt, ss_cold and ff_hot (limit 0.8), extracted, in the last whole CI
+     - Fault ``boost_quarter`` of ``signoff/frontend.toml``: 0.630, 0.656 and 0.600 against 0.874,
+       0.885 and 0.859 clean at tt, ss_cold and ff_hot (limit 0.8), extracted, in the last whole CI
        run.
    * - F8
      - Extraction with capacitance only and mismatch drawn per device have no gradient, so a broken
@@ -216,7 +220,7 @@ Figures from before the layouts are schematic.
      - The third harmonic came from the C1 bottom plate, which settles to VCM through c1drv's
        VCM gate, and the drawn C1 straps loaded it with 26.7 fF. Empty tracks beside the C1
        straps cut that to 16.8 fF, and c1drv's VCM gate is four times as wide.
-     - Row ``sampler_sfdr`` at every corner, extracted: 110.85, 107.71 and 111.48 dB at tt,
+     - Row ``sampler_sfdr`` at every corner, extracted: 111.36, 108.14 and 110.83 dB at tt,
        ss_cold and ff_hot in the last whole CI run. The trace,
        one parasitic group removed a run, is in the failures log.
    * - G4
@@ -265,3 +269,58 @@ Figures from before the layouts are schematic.
      - style
      - A short reason beside every device of the three schematics, as bootsw and bpdrv have.
      - Read in xschem. The netlists that xschem writes are unchanged by the notes.
+   * - H1
+     - ``make test`` took 61 to 65 minutes and 378 to 425 CPU minutes. The clock and the logic
+       pins were driven from ideal sources on board ground, so each clock edge rang the die on its
+       bond wires, and three quarters of a conversion's points fell in the 2 ns after an edge.
+     - blocks the next two issues' budget
+     - Each logic pin reaches the macro through the output resistance of the cell that drives it
+       in the routed sar_ctrl (6 kohm for ``sky130_fd_sc_hd__clkdlybuf4s15_1``, 2.5 kohm for
+       ``sky130_fd_sc_hd__buf_2`` on den, from the kit's typical Liberty), and the clock through a
+       50 ohm, 2 nH and 1 pF pin. The conversion decks take 6e-15 as charge tolerance, the
+       loosest of a sweep at the three corners that read every code right. The README's ``make``
+       converts the quiet set alone, and the small configurations run beside the macro's.
+     - The last whole CI run: ``make test`` took 26 minutes and 171 CPU minutes, with every code
+       of ``convert``, ``ripple200``, ``ripplephase`` and the model's transistor run exact at
+       every corner. Two earlier runs of the same sources read the same figures and point counts
+       in 29 and 31 minutes (179 and 198 CPU minutes). ``convert`` prints the
+       quiet 998, which ngspice's default tolerance read as 995 at ff_hot, as
+       ``accuracy_case_err_lsb``: 0 at every corner. The sweep is in the
+       failures log, and the printed figures that moved are in the corner notes with both values.
+   * - H2
+     - The README explained the growth of CI time by the single-transient decks, cause not
+       traced.
+     - minor
+     - The README's CI section gives each bench's minutes from the run folders' times, and what
+       grew since the run before the arrays.
+     - That table, from the last whole CI run.
+   * - H3
+     - The geometry procedures were written twice, once in internal units.
+     - blocks two new layout scripts
+     - ``layout/geometry.tcl`` holds ``i``, ``paint_box``, ``paint_square``, the three via
+       procedures and ``label_at``, sizes in um through ``i``. Both layout scripts source it.
+     - A KLayout XOR of both GDS files before and after, run once outside CI: no difference on
+       any of the 20 layers of the front end and the 17 of the array, and equal label sets. DRC
+       and LVS of both cells pass in the last whole CI run, and a run of those checks alone
+       matched 80 and 512 devices, as before.
+   * - H4
+     - The Makefile's GDS and PNG rules differed only in the cell name and the image size.
+     - style
+     - One pattern rule each, the array's image size a variable of its target, each Magic log
+       named after its cell.
+     - ``make layout layout-png`` on a clean tree, run once outside CI: both GDS files, both
+       pictures (equal to the committed ones) and both logs.
+   * - H5
+     - The fresh clone's CPU read 0 s, because its ``make`` ended during ``make test``.
+     - minor
+     - ``.ci/run`` takes each command's CPU inside its own subshell, from that subshell's
+       ``/proc`` entry once its children have ended.
+     - The last whole CI run: the fresh clone's ``make`` took 223 s of CPU and ``make test``
+       10307 s.
+   * - H6
+     - The array's bottom-plate tracks run on metal 1 under a VSS sheet on metal 2, not under
+       metal 3 as the plan asked, since the MIM keep-out leaves no room.
+     - none (recorded)
+     - Accepted.
+     - Row ``array_dnl`` in the last whole CI run: 0.0419, 0.0349 and 0.0509 LSB at tt, ss_cold
+       and ff_hot, extracted, and the top plate carries 114.08 fF to VSS.

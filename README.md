@@ -21,16 +21,16 @@ trim.
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 07c59cd
-(2026-12-25, 03:20 to 04:26 UTC): `signoff run` of `signoff/apusar.toml`, `signoff/carray.toml` and
-`signoff/frontend.toml`, all three SIGNOFF PASS, their `report.json` and the benches' logs. The
-datasheet quotes the same run. "Extracted" is the front end and both CDAC arrays extracted from
-their layouts (capacitance only), with every other block schematic and the routes between blocks
-estimated. "Schematic" has no drawn block. "Model" is the real-number model with the parameters
-that the same run measured on the extracted cells and schematic blocks at that corner and seed.
-Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with
-low R and C. A dash is a corner that the row does not name. The logic rows name none, and the flow
-times its own slow and fast Liberty corners.
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 5279942
+(2026-12-25, 12:17 to 12:44 UTC, with `CI=true` and an empty HOME): `signoff run` of
+`signoff/apusar.toml`, `signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS,
+their `report.json` and the benches' logs. The datasheet quotes the same run. "Extracted" is the
+front end and both CDAC arrays extracted from their layouts (capacitance only), with every other
+block schematic and the routes between blocks estimated. "Schematic" has no drawn block. "Model" is
+the real-number model with the parameters that the same run measured on the extracted cells and
+schematic blocks at that corner and seed. Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with
+high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a corner that the row does not
+name. The logic rows name none, and the flow times its own slow and fast Liberty corners.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -39,18 +39,18 @@ times its own slow and fast Liberty corners.
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins | <= 400 uW | extracted | 112.60 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.85 | 107.71 | 111.48 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.15 | 76.66 | 84.29 |
+| power | mean power from supply and reference pins | <= 400 uW | extracted | 112.63 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
 | comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
-| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
+| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
 | inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.71 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.71 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.70 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.70 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -62,7 +62,7 @@ times its own slow and fast Liberty corners.
 All five planted faults were caught in the same run. `c8_unit_in_c7`, which now moves one unit
 in the schematic and the array's layout script together, failed the DNL row at 1.042 LSB
 (sample 12) with LVS still matching, `c1_reversed` the logic bench with 539 errors,
-`boost_quarter` the row `boost_ratio` at 0.602 to 0.657, `strap_swap` the front end's LVS, and
+`boost_quarter` the row `boost_ratio` at 0.600 to 0.656, `strap_swap` the front end's LVS, and
 `carray_via_slip` the array's LVS.
 
 The same run prints, beside the rows:
@@ -72,11 +72,12 @@ The same run prints, beside the rows:
 | comparator noise, preamp `.noise` estimate, nominal devices, uV rms | 205 | 178 | 240 |
 | sampled noise, kT/C of the measured top-plate totals, uV rms | 40.0 | 33.6 | 48.0 |
 | switch lag, weighted by group, nominal devices, ps | 197 | 248 | 162 |
-| comparator offset over the 10 SNDR samples, mV | -3.56 to +2.14 | -3.31 to +2.02 | -3.88 to +2.37 |
-| worst reference error at the compare instants (`convert`, quiet), LSB | 0.071 | 0.077 | 0.068 |
-| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.024 | 0.029 | 0.015 |
-| power at the corner (`convert`), uW | 112.60 | 93.66 | 144.80 |
-| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.864 | 1.764 | 1.963 |
+| comparator offset over the 10 SNDR samples, mV | -3.60 to +2.14 | -3.29 to +2.04 | -3.92 to +2.39 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.072 | 0.078 | 0.068 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.043 | 0.039 | 0.014 |
+| error of the quiet 998, the solver's accuracy case (`convert`), LSB | 0 | 0 | 0 |
+| power at the corner (`convert`), uW | 112.63 | 93.60 | 144.71 |
+| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.865 | 1.765 | 1.964 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.816 | 2.018 |
 | top plate of one array to vss, extracted (bench `carray`), fF | 114.08 | 114.08 | 114.08 |
 | expected worst DNL of 20 samples, binary MSBs, combined and older ngspice library, LSB | 0.117, 0.696 | | |
@@ -86,47 +87,81 @@ The eight inputs of `convert` are codes 512, 998, 26, 767, 256, 640, 133 and 885
 centres, the first from reset and -0.95 FS right after +0.95 FS. Each conversion deck runs one
 transient: the eight quiet conversions, one conversion that is not read, and the same eight
 inputs under ripple, which its source starts after a delay. At every corner every code read
-exactly, quiet, under 100 mVpp and under 200 mVpp of ripple. With both arrays extracted the
-power at tt rose from 107.95 uW (CI run of 5faee27, schematic arrays) to 112.60 uW, since the
-drawn tracks put more capacitance on the bottom plates than the estimate had, and the worst DNL
-of the 20 samples rose from 0.111 to 0.151 LSB, within the 0.6 LSB limit.
+exactly, quiet, under 100 mVpp and under 200 mVpp of ripple, and `ripplephase` and the model's
+transistor run read every code exactly too, as in the run before.
 
-Earlier decks ran the ripple case after `alterparam` and `reset` in the same ngspice start, and
-the 200 mVpp case read the first conversion as 0 at tt and 511 at ss_cold in two of four whole CI
-runs. The cosimulated logic keeps its state across `reset`, so no deck that cosimulates it resets
-any more. Two runs of `ripple200` at ss_cold side by side then read every code exactly with the
-same point counts (see the failures log).
-
-With both arrays drawn, the sampler's SFDR at ss_cold first read 86.4 dB (`signoff run` of
-commit 85a4ce6 outside CI), and 89.6 dB with the front end alone extracted (CI run of 5faee27),
-against 108.4 dB on the schematic. The third harmonic came from the C1
-bottom plate, which settles to VCM through the VCM gate of c1drv and carried 26.7 fF of drawn
-strap. Empty tracks beside the C1 straps and a VCM gate four times as wide brought it to the
-figure above (see the failures log).
+Every bench reaches the macro through the board fixture of `benches/fixture.spice`. The supply
+and references come through 0.2 ohm and 2 nH a pin, and the inputs and the clock through 50 ohm,
+2 nH and a 1 pF pad. The logic's outputs reach their pins through the output resistance of the
+cells that drive them in the routed sar_ctrl, from the kit's typical Liberty: 6 kohm for the
+hold buffer `sky130_fd_sc_hd__clkdlybuf4s15_1` on 47 outputs and 2.5 kohm for
+`sky130_fd_sc_hd__buf_2` on den. Against the run of 07c59cd, which drove the clock and the logic
+pins from ideal sources, every code and every row held. The printed figures that moved are in
+the corner notes with both values. The largest is `bp<0>` at tt, 0.024 LSB before and 0.043 LSB
+now. The conversion decks run at a charge tolerance of 6 fC, the loosest tried that read every code
+right at the three corners, where ngspice's default read 998 as 995 at ff_hot. That conversion's
+error is printed as the accuracy case.
 
 ### CI time
 
-`.ci/run` prints the wall and CPU time of `make test`. In the run above it took 3910 s (65
-minutes) on this machine's 8 cores and 25502 s (425 minutes) of CPU. The README's `make` ran in
-a fresh clone beside it and passed, printing the eight codes. The script meant to print that
-clone's CPU apart, but the clone's `make` ended while `make test` was still running, so its CPU
-(the netlists, the logic library, both layouts and `convert` at tt, whose deck alone runs about
-30 minutes) is inside
-the 425 minutes and the separate line read 0 s. That stands in `signoff/pending`.
+`.ci/run` prints the wall and CPU time of `make test`, each measured inside its own subshell. In
+the run above `make test` took 1574 s (26 minutes) on this machine's 8 cores and 10307 s (171
+minutes) of CPU, against 65 and 425 minutes in the run of 07c59cd. The README's `make` ran in a
+fresh clone beside it, passed, printed the eight codes and took 223 s (under 4 minutes) of CPU. The
+small configurations ran beside the macro's, one core each, and ended within the first two
+minutes. The macro's rows took 1434 s and its two faults 136 s after them.
 
-A second whole run, `.ci/run` with `CI=true` on a clean clone of commit c11bf3c (documents and
-the pending list only), ended SIGNOFF PASS for all three configurations again, and `make test`
-took 3678 s (61 minutes) and 22731 s (378 minutes) of CPU. Its fresh clone's `make` passed.
+The same sources ran whole twice before they were committed as they stand, with every row
+figure and every accepted point count of the conversion decks equal to the run above: `make
+test` took 29 minutes (179 CPU minutes) in the first and 31 minutes (198 CPU minutes) in the
+second, most benches 5 to 17 % longer for the same work. The aim of 30 minutes is met in two of
+these three runs, by 4 minutes in the run above, so the margin is about the spread between runs
+of one tree on this machine.
 
-This is over the 49 minutes of the last whole run before the array was drawn and over the
-specification's aim of 30 minutes, within CI's hard limit of 120, and the row `ci_time` of
-`signoff/pending` keeps it open. By the run folders' times, each of the six `convert` and
-`ripple200` decks now takes 31 to 33 minutes in one transient of 17 conversions, against 11 to 19
-before for two transients of 8, the three `ripplephase` decks 15 to 18, the sampler decks 9 to
-19 and the model benches about 79. The accepted points are about the same as before (161,543 at
-ss_cold, against 77,082 and 78,615 for the two halves of the old deck), and 66,177 points were
-rejected. Why each deck takes so much longer is not traced yet. With 425 CPU minutes on 8 cores
-no schedule ends under 53 minutes, so the aim needs fewer CPU minutes, not more parallel runs.
+The table gives each bench's run folders, from the start and end times of their logs
+(`tclsh scripts/run_minutes.tcl build/signoff` in the run's clone). Under the full load of the
+run a run's wall time is a little over its CPU time, so the table adds up to 179 minutes against
+the 171 that `.ci/run` measured.
+
+| bench or fault | run folders | minutes, all runs | longest run folder | accepted points, tt / ss_cold / ff_hot |
+|---|---|---|---|---|
+| `sndr` | 30 | 31.9 | 1.4 | |
+| `convert` | 3 | 24.8 | 8.3 | 60,019 / 59,016 / 61,225 |
+| `ripple200` | 3 | 24.2 | 8.2 | 60,054 / 59,040 / 61,359 |
+| `sampler` | 3 | 22.1 | 8.1 | 50,892 / 53,559 / 48,044 |
+| `sampler_ripple` | 3 | 19.1 | 6.8 | 54,193 / 58,194 / 52,255 |
+| `ripplephase` | 3 | 18.9 | 7.0 | 49,498 / 48,512 / 50,455 |
+| `model` | 3 | 15.0 | 5.2 | |
+| fault `c8_unit_in_c7` (20 `linearity` samples) | 23 | 8.6 | 0.5 | |
+| `linearity` | 20 | 7.5 | 0.4 | |
+| `flow` | 1 | 2.8 | 2.8 | |
+| `signoff/frontend.toml`, whole, faults included | | 3.0 | 0.6 | |
+| `signoff/carray.toml`, whole, fault included | | 0.5 | 0.2 | |
+| `cdacweights`, `comparator`, `logic`, fault `c1_reversed` | 7 | 0.5 | 0.1 | |
+
+In the run of 07c59cd each `convert` and `ripple200` deck took 31 to 33 minutes, each
+`ripplephase` deck 15 to 18, each sampler deck 9 to 19 and the model benches about 79 minutes
+in all, and the fresh clone's `make` ran all 17 conversions of `convert` at tt, about 30 CPU
+minutes. That run had grown from 298 CPU minutes (run of 5faee27, before the arrays were
+drawn) by that clone's `make`, the extraction of both arrays in every bench and the array's own
+configuration. Three changes brought it down:
+
+- The fixture. The clock and the logic pins were driven from ideal sources on board ground, so
+  every clock edge rang the die on its bond wires near 14 GHz and three quarters of a
+  conversion's points fell in the 2 ns after each edge. With the pins driven as on the die,
+  `convert` took 75,151 accepted points at ss_cold at a charge tolerance of 1e-15, against
+  161,543 before.
+- The charge tolerance, swept at the three corners from 1e-15 to ngspice's default of 1e-14.
+  6e-15 is the loosest tried that read every code right and takes 60,000 points a deck. The sweep is
+  in the failures log.
+- The count and the schedule. The README's `make` converts the quiet set alone, and the small
+  configurations run beside the macro's.
+
+Each `convert` or `ripple200` deck now takes about 9 minutes under the full load, where the
+longest deck may take 20. The macro's configuration runs its benches in the order of
+their rows, so `ripplephase` and `sampler_ripple`, whose rows are the project's own and come
+after the specification's, started last, 14 to 18 minutes into the run, and the last
+`ripplephase` deck ended the rows at 24 minutes. The macro's two faults took the last 2.
 
 ## Model
 
@@ -191,7 +226,7 @@ the CI run that the results quote.
 | LVS | match | 80 devices and 43 ports match | | |
 | area | | 13786 um2 (193.7 x 71.2 um) | | |
 | wiring capacitance | | 1089 fF | | |
-| boost_ratio | >= 0.8 | 0.874 | 0.885 | 0.860 |
+| boost_ratio | >= 0.8 | 0.874 | 0.885 | 0.859 |
 | boost_ratio, fault `boost_quarter` | fails | 0.60 to 0.66 over the three corners | | |
 | LVS, fault `strap_swap` | fails | xbootp XMS10 and XMS11 differ in W | | |
 
@@ -255,14 +290,18 @@ estimated in `spice/wires_cdac.spice`.
 
 ## Building and testing
 
-`make` netlists the xschem cells, builds the SAR logic with Verilator for ngspice's d_cosim, and
-runs the typical conversion, printing the eight codes. `make logic` runs the logic's
+`make` netlists the xschem cells, builds the SAR logic with Verilator for ngspice's d_cosim, draws
+the layouts and converts the eight quiet inputs at tt, printing their codes. That bench,
+`convert_quiet`, is listed in the macro's configuration, and since no row reads it the macro's
+sign-off does not run it. `make logic` runs the logic's
 self-checking bench and reset test in Icarus, `make flow` the stock OpenROAD flow on sar_ctrl,
 and `make plots` draws the datasheet's curves from the last `signoff run` of the macro.
-`make layout` draws the front end and the CDAC array with Magic into `build/layout/`, and
+`make layout` draws the front end and the CDAC array with Magic into `build/layout/` (both
+scripts source the geometry procedures of `layout/geometry.tcl`), and
 `make layout-png` renders them with KLayout (the two layout pictures in `doc/` are its output). `make test`
 runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
-`signoff run` on each configuration in `signoff/`. `make crossings` and `make mismatch` run the
+`signoff run` on each configuration in `signoff/`, the front end's and the array's on one core
+each beside the macro's. It fails if any of them fails. `make crossings` and `make mismatch` run the
 configurations in `corners/`. CI leaves them out because they take 13 and 82 CPU minutes, and the
 note "Corner crossings and mismatch" records their figures.
 
@@ -279,13 +318,13 @@ is listed in `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: bootsw, topsw, carray, bpdrv, c1drv, bias, preamp, latch |
-| `layout/` | the Magic scripts that draw the front end and the CDAC array |
+| `layout/` | the Magic scripts that draw the front end and the CDAC array, and their geometry procedures |
 | `spice/` | levels above: frontend, cdac, comparator, decoupling, apusar, and the wire estimates |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `model/` | the real-number model, `apusar_model.sv`, around sar_ctrl |
 | `flow/` | OpenROAD flow configuration and constraints of sar_ctrl on sky130hd |
 | `benches/` | ngspice testbenches, the shared board fixture, and the SystemVerilog benches of the model and the logic |
-| `scripts/` | measurement code (code errors, SFDR, CDAC weights), the model's benches, the logic bench and flow scripts, and the plots |
+| `scripts/` | measurement code (code errors, SFDR, CDAC weights), the model's benches, the logic bench and flow scripts, the plots and the minutes of a sign-off run |
 | `tests/` | tcltest cases for the measurement code, and the planted faults |
 | `signoff/` | the configurations of the macro, the front end and the array, the locked limits and the open items |
 | `corners/` | crossing and mismatch configurations, run outside CI |

@@ -196,6 +196,35 @@ within 20 uV (samples 1 to 3 at tt, in a copy of the deck), so kickback that bui
 conversion does not explain it. By the draw-order finding, the offset bench cannot say which
 comparator that sample had, so the cause of sample 2 is not traced.
 
+## Figures moved by the fixture and the solver
+
+The board fixture now drives the clock through a pad and bond wire and each logic pin through
+the output resistance of its cell on the die, and the conversion decks take a charge tolerance
+of 6e-15 in place of 1e-16. Every code and every row held. The figures below moved by more than
+their numerical error, which the tolerance sweep of the failures log puts at about 0.004 LSB for
+`bp<0>` and 0.25 uW for power. "Before" is the whole CI run of commit 07c59cd and "after" the
+run of 5279942, both extracted front end and arrays with schematic blocks.
+
+| figure | bench | tt, before / after | ss_cold, before / after | ff_hot, before / after |
+|---|---|---|---|---|
+| `bp<0>` against VINP as smpt falls, LSB | `convert` | 0.024 / 0.043 | 0.029 / 0.039 | 0.015 / 0.014 |
+| worst reference error at the compares, LSB | `convert` | 0.071 / 0.072 | 0.077 / 0.078 | 0.068 / 0.068 |
+| power, uW | `convert` | 112.60 / 112.63 | 93.66 / 93.60 | 144.80 / 144.71 |
+| sampler SFDR, dB | `sampler` | 110.85 / 111.36 | 107.71 / 108.14 | 111.48 / 110.83 |
+| sampler SFDR with ripple, dB | `sampler_ripple` | 81.15 / 80.93 | 76.66 / 76.66 | 84.29 / 84.27 |
+| boosted gate over VDD | `boost` | 0.874 / 0.874 | 0.885 / 0.885 | 0.860 / 0.859 |
+| comparator offset over the 10 SNDR samples, mV | `sndr` | -3.56 to +2.14 / -3.60 to +2.14 | -3.31 to +2.02 / -3.29 to +2.04 | -3.88 to +2.37 / -3.92 to +2.39 |
+| worst SNDR, dB | `sndr` | 60.07 / 60.07 | 60.27 / 60.27 | 59.71 / 59.70 |
+
+The `bp<0>` reading is taken at a fixed time, 1 ns after the falling clock edge starts at the
+board, and that edge now reaches the die and the logic through the clock pin. Which part of the
+fixture moved the reading was not run apart. At tt the latch
+and its clock buffer draw 3.1 uA with the clock through its pin, against 2.8 uA before (bench
+`comparator` less bench `preamp`, `signoff sim` at tt). The offsets come from the offset bench's
+own clock, which now has the same pin. Figures that did not move beyond their last printed
+digit (the model's noise and lag terms, the weights, DNL and INL, the decision time and the
+peak supply) are left out.
+
 ## CPU time
 
 | target | runs | CPU minutes | wall |

@@ -64,8 +64,8 @@ eoc    ____________________________________________________________----
 
 ## Performance
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 07c59cd on
-2026-12-25 from 03:20 to 04:26 UTC: `signoff run` of `signoff/apusar.toml`,
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 5279942 on
+2026-12-25 from 12:17 to 12:44 UTC: `signoff run` of `signoff/apusar.toml`,
 `signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS. The corners:
 
 - tt is 1.8 V and 27 C.
@@ -84,18 +84,18 @@ cells and schematic blocks at that corner and seed. A dash is a corner that the 
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | the same under 200 mVpp | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 112.60 uW | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 110.85 | 107.71 | 111.48 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 81.15 | 76.66 | 84.29 |
+| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 112.63 uW | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
 | comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
-| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.860 |
+| boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
 | inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.71 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.71 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.70 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.70 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -108,12 +108,14 @@ The logic rows name no transistor corner. The flow times its own slow and fast L
 and its figures stand in the tt column. Both planted faults of the macro's configuration were
 caught in the same run: `c8_unit_in_c7` failed the DNL row (1.042 LSB in sample 12) and
 `c1_reversed` the logic bench (539 errors). The front end's two faults failed `boost_ratio`
-(0.602 to 0.657) and LVS, and the array's via slip failed the array's LVS.
+(0.600 to 0.656) and LVS, and the array's via slip failed the array's LVS.
 
 Every code read exactly at every corner, quiet and under 100 and 200 mVpp of ripple. Each
 conversion deck runs its quiet and ripple conversions in one transient, since the cosimulated
 logic keeps its state across ngspice's `reset`, which made the 200 mVpp case read the first
-conversion as 0 or 511 in two earlier whole runs.
+conversion as 0 or 511 in two earlier whole runs. The benches drive the clock through its pad
+and bond wire and each logic pin through the output resistance of the cell that drives it on
+the die.
 
 The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
 over its own pole and referred to its input. It is 205, 178 and 240 uV rms at tt, ss_cold and
@@ -142,7 +144,7 @@ Under the older library's figure the binary array would sit near 0.7 LSB.
 
 ## Dynamic performance
 
-The worst SNDR is 59.71 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+The worst SNDR is 59.70 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
 noise is highest. The least at tt and ss_cold is 60.07 and 60.27 dB. Quantisation alone gives
 60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.3 to 1.3 dB
 over the 30 samples. The model run that the
@@ -175,7 +177,7 @@ below gate nothing.
 These come from the bench `comparator_offset` (schematic comparator with its wire loads,
 bisection to 19.5 uV) in `make mismatch` on 2026-12-24 at 06:28 UTC, seeds 1 to 20. On nominal
 devices it reads within 0.010 mV of zero. In the CI run's SNDR samples, which measure each
-sample's offset on its own comparator, it lay between -3.88 and +2.37 mV.
+sample's offset on its own comparator, it lay between -3.92 and +2.39 mV.
 
 The same `make mismatch` run converted the eight stepped inputs on transistors in three samples
 at tt (bench `convert_quiet`). Sample 1 read every code 1 LSB low, sample 3 read every code
@@ -187,14 +189,14 @@ cost of a storage phase in the sixteen cycles; it is a later option and not buil
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s is 112.60 uW on transistors with
+Power from the supply and reference pins at tt, 27 C, 1 MS/s is 112.63 uW on transistors with
 the extracted front end and arrays. By block, at tt:
 
 | block | power | source |
 |---|---|---|
-| bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt |
-| latch and its clock buffer | 5.1 uW (2.8 uA) | bench `comparator` at tt less the above |
-| drivers, boost, top-plate switches, references, leakage | 20.1 uW | `convert` power less the comparator |
+| bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt on 2026-12-25 |
+| latch and its clock buffer | 5.5 uW (3.1 uA) | bench `comparator`, the same run, less the above |
+| drivers, boost, top-plate switches, references, leakage | 19.7 uW | `convert` power less the comparator |
 | SAR logic (sky130hd, routed) | 108 uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
 
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`

@@ -97,6 +97,8 @@ marked otherwise.
   removed 63 %. Both moved the reference and bp<0> readings and the sampler SFDR by more than
   their rounding, and they change the board fixture, so they are not taken. The fixture stays as
   it is, and the CI time stays open.
+  The fixture now gives every logic pin the output resistance of its cell on the die and the
+  clock a pad and bond wire (see Verification time).
 - **Tries to cut the conversion decks' CPU** (`signoff sim` at the corners named, schematic, each
   judged on identical codes and every printed figure within half a unit of its last printed
   digit):
@@ -138,6 +140,65 @@ marked otherwise.
   arrays extracted (`signoff sim ... ripple200 --corner ss_cold`), read every code exactly,
   quiet and under 200 mVpp, with identical codes, figures and point counts (161,543 accepted and
   66,177 rejected), in 28.2 and 27.7 CPU minutes.
+
+## Verification time
+
+Three attempts at the CI time of the whole run, each judged on every code identical at every
+corner and every row within its limit. A figure that moved by more than its numerical error is
+in the corner notes with both values.
+
+- **The fixture drove the die from ideal sources on board ground** (first attempt). Every logic
+  pin now reaches the macro through the output resistance of the cell that drives it in the
+  routed sar_ctrl, taken from the kit's typical Liberty: 6 kohm for the hold buffer
+  `sky130_fd_sc_hd__clkdlybuf4s15_1` on 47 outputs and 2.5 kohm for `sky130_fd_sc_hd__buf_2`
+  on den. The clock comes through the same 50 ohm, 2 nH and 1 pF pin as the analog inputs, and
+  the sampler and block benches drive their pins the same way. With a charge tolerance of
+  1e-15, `convert` took 77,125, 75,151 and 78,137 accepted points at tt, ss_cold and ff_hot for
+  its 17 conversions, against 161,543 at ss_cold before, and read every code exactly (`signoff
+  sim` of bench convert at the three corners, beside five other runs).
+- **The charge tolerance was set once, at 1e-16** (second attempt). `convert` at the three
+  corners with the new fixture, each tolerance in its own copy of the tree, six runs at a time
+  (`signoff sim`, both arrays and the front end extracted):
+
+  | charge tolerance | accepted points, tt / ss_cold / ff_hot | wall time, s | codes read wrong, of 16 |
+  |---|---|---|---|
+  | 1e-15 | 77,125 / 75,151 / 78,137 | 640 / 695 / 542 | none |
+  | 3e-15 | 66,735 / 64,738 / 67,812 | 515 / 578 / 504 | none |
+  | 6e-15 | 60,019 / 59,016 / 61,225 | 484 / 496 / 560 | none |
+  | 1e-14 (ngspice's default) | 55,345 / 54,159 / 56,139 | 499 / 501 / 538 | 3 / 5 / 16 |
+
+  At the default the quiet 998 read 995 at ff_hot again, the compare that first set the
+  tolerance. The conversion decks take 6e-15, the loosest tried that read every code right, and
+  `convert` prints that conversion's error as `accuracy_case_err_lsb`. With 6e-15, `ripple200`
+  and `ripplephase` read all 16 and 12 codes exactly at the three corners, and `model` read
+  `code_diff_lsb = 0` at ff_hot. Between 1e-15 and 6e-15 the power at ff_hot moved from 144.96
+  to 144.71 uW and bp<0> at tt from 0.047 to 0.043 LSB, so those readings carry about that
+  much numerical error.
+- **Transistor conversions that no row reads** (third attempt). The README's `make` ran all 17
+  conversions of `convert` at tt, about 30 CPU minutes, where the quiet eight suffice. It now
+  runs `convert_quiet`, a bench of the macro's configuration that no row reads, so the macro's
+  sign-off does not run it (the first whole run of these sources held it in a configuration of
+  its own, `corners/typical.toml`, since removed).
+  The two small configurations run beside the macro's, one core each.
+
+With all three, the first whole CI run of these sources (`.ci/run` on a clean clone, empty HOME,
+before they were committed as they stand) took 29 minutes and 179 CPU minutes for `make test`,
+against 65 and 425 in the run of 07c59cd, with SIGNOFF PASS for the three configurations and
+every code of `convert`, `ripple200` and the model's transistor run exact at every corner, as in
+the run of 07c59cd. Every code of `ripplephase` read exactly too (that run printed a shift of 0
+and kept no codes). The macro's configuration had its longest benches listed first for that run,
+which changed nothing: signoff runs the benches in the order of their rows, so `ripplephase` and
+`sampler_ripple`, whose rows are the project's own and follow the specification's, started 15 to
+19 minutes into the run, and the last `ripplephase` deck ended the rows at 26 minutes. The two
+faults took the last 3 minutes. The listing is back in its old order.
+
+A second whole CI run, with `convert_quiet` moved into the macro's configuration, read the same
+row figures and point counts, yet `make test` took 31 minutes and 198 CPU minutes, most benches
+5 to 17 % longer for the same work. The third, of commit 5279942 with the same sources, read the
+same figures and point counts again and took 26 minutes and 171 CPU minutes; the README quotes
+it. The aim of 30 minutes is met in two runs of three, so the margin is about the spread between
+runs of one tree on this machine, and the modes and the drawn comparator and drivers will have
+to pay for their benches.
 
 ## Front end
 
