@@ -30,8 +30,8 @@ build/cosim/sar_cosim.so: $(RTL)
 	rm -rf build/cosim/sar_cosim_obj_dir
 	cd build/cosim && ngspice vlnggen -- -I$(CURDIR)/rtl --top-module sar_cosim sar_cosim.v > vlnggen.log 2>&1 \
 		|| { tail -20 vlnggen.log; exit 1; }
-	grep -q 'VL_DATA([^,]*,in,2,0)' build/cosim/sar_cosim_obj_dir/inputs.h
-	test "$$(grep -o 'out_[ab],[0-9]*,0' build/cosim/sar_cosim_obj_dir/outputs.h | tr '\n' ' ')" = "out_a,26,0 out_b,20,0 "
+	grep -q 'VL_DATA([^,]*,in,4,0)' build/cosim/sar_cosim_obj_dir/inputs.h
+	test "$$(grep -o 'out_[ab],[0-9]*,0' build/cosim/sar_cosim_obj_dir/outputs.h | tr '\n' ' ')" = "out_a,27,0 out_b,20,0 "
 	@test -s $@
 
 # TYPICAL CONVERSION

@@ -3,6 +3,8 @@
 module apusar_model (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       start,
+    input  logic       pd,
     input  real        vinp,          // input pins, V
     input  real        vinn,
     input  real        slewp,         // their slopes, V/s
@@ -12,6 +14,7 @@ module apusar_model (
     output logic       smpt,
     output logic       smpb,
     output logic       den,
+    output logic       aen,
     output logic [9:2] pa,
     output logic [9:2] pb,
     output logic [9:2] na,
@@ -93,7 +96,8 @@ module apusar_model (
 
     // SEQUENCER
     sar_ctrl sequencer (
-        .clk, .rst_n, .q, .smpt, .smpb, .den, .pa, .pb, .na, .nb, .p1u, .p1d, .code, .eoc
+        .clk, .rst_n, .start, .pd, .q, .smpt, .smpb, .den, .aen, .pa, .pb, .na, .nb, .p1u, .p1d,
+        .code, .eoc
     );
 
     // SAMPLING
@@ -151,10 +155,12 @@ module apusar_model (
     end
 
     // COMPARATOR
-    always @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
+    // aen gates the comparator's clock. The comparator is held in reset with the sequencer, so
+    // that it draws no noise before the sequencer's first rising edge.
+    always @(posedge clk or negedge sequencer.sync_rst_n) begin
+        if (!sequencer.sync_rst_n)
             q <= 1'b0;
-        else
+        else if (aen)
             q <= residue + offset + offset_vdd * (vdd - vdd_fit) + sigma_cmp * $dist_normal(seed, 0, 1_000_000) / 1.0e6 > 0.0;
     end
 

@@ -1,12 +1,15 @@
-// Sixteen-cycle successive-approximation sequencer for the apusar macro.
+// Sixteen-cycle successive-approximation sequencer for the apusar macro, converting on demand.
 `timescale 1ns / 1ps
 module sar_ctrl (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       start,    // convert while high
+    input  logic       pd,       // power the analog core down while idle
     input  logic       q,        // comparator, 1 when vtp > vtn
     output logic       smpt,     // top-plate switches
     output logic       smpb,     // bootstrapped input switches
     output logic       den,      // bottom-plate drivers enabled
+    output logic       aen,      // analog core powered
     output logic [9:2] pa,       // bottom-plate drivers, 1 selects VREFP
     output logic [9:2] pb,
     output logic [9:2] na,
@@ -23,17 +26,61 @@ module sar_ctrl (
     logic       track;           // cycles c0 to c3
     logic       sampled;         // set at the falling edge of c3
     logic [9:0] result;
+    logic       begin_conversion;
+
+    // SYNCHRONISERS
+    // rst_n asserts at once and is released through two falling-edge flops, so the registers of
+    // both edges leave reset at least half a cycle before their next active edge. start and pd
+    // pass two falling-edge flops each, and the rising edge reads them half a cycle later.
+    logic reset_sync_stage1, reset_sync_stage2;
+    logic start_sync_stage1, start_sync_stage2;
+    logic pd_sync_stage1, pd_sync_stage2;
+    logic sync_rst_n;
+
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            reset_sync_stage1 <= 1'b0;
+            reset_sync_stage2 <= 1'b0;
+            start_sync_stage1 <= 1'b0;
+            start_sync_stage2 <= 1'b0;
+            pd_sync_stage1    <= 1'b0;
+            pd_sync_stage2    <= 1'b0;
+        end else begin
+            reset_sync_stage1 <= 1'b1;
+            reset_sync_stage2 <= reset_sync_stage1;
+            start_sync_stage1 <= start;
+            start_sync_stage2 <= start_sync_stage1;
+            pd_sync_stage1    <= pd;
+            pd_sync_stage2    <= pd_sync_stage1;
+        end
+    end
+
+    assign sync_rst_n = reset_sync_stage2;
 
     // RISING EDGE
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    // The logic idles in c15. Power-down wins over start, and after power-down aen rises one
+    // cycle before c0.
+    assign begin_conversion = cycle == LAST_CYCLE && !pd_sync_stage2 && start_sync_stage2 && aen;
+
+    always_ff @(posedge clk or negedge sync_rst_n) begin
+        if (!sync_rst_n) begin
             cycle <= LAST_CYCLE;
             track <= 1'b0;
+            aen   <= 1'b1;
             code  <= '0;
             eoc   <= 1'b0;
         end else begin
-            cycle <= cycle + 4'd1;
-            track <= (cycle == LAST_CYCLE) || (cycle < 4'd3);
+            if (cycle != LAST_CYCLE || begin_conversion)
+                cycle <= cycle + 4'd1;
+            track <= begin_conversion || (cycle < 4'd3);
+
+            if (cycle == LAST_CYCLE) begin
+                if (pd_sync_stage2)
+                    aen <= 1'b0;
+                else if (start_sync_stage2)
+                    aen <= 1'b1;
+            end
+
             if (cycle == 4'd14) begin
                 code <= result;
                 eoc  <= 1'b1;
@@ -46,8 +93,8 @@ module sar_ctrl (
     // FALLING EDGE
     // A decision made at the rising edge of c5 + k is read here and moves
     // bit step 9 - k, so the array settles in the low half of the cycle.
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge sync_rst_n) begin
+        if (!sync_rst_n) begin
             sampled <= 1'b0;
             den     <= 1'b0;
             pa      <= '1;
