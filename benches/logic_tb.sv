@@ -4,31 +4,35 @@ module logic_tb;
 
     localparam real PERIOD = 62.5;           // ns, 16 MHz
     localparam real HALF = PERIOD / 2;
+    localparam real NEAR = 0.01;             // ns, a release just beside a clock edge
     localparam real VCM = 0.9;
     localparam real LSB = 2.0 / 1024;
     localparam int RESET_CYCLES = 3;
-    localparam int CYCLE_LIMIT = 40000;
+    localparam int IDLE_CYCLES = 24;
+    localparam int CYCLE_LIMIT = 45000;
 
     logic clk = 1'b0;
     logic rst_n = 1'b0;
+    logic start = 1'b1;
+    logic pd = 1'b0;
     real vinp = VCM;
     real vinn = VCM;
     real slope = 0.0;
     real supply = 1.8;
 
-    logic       q, smpt, smpb, den, p1u, p1d, eoc;
+    logic       q, smpt, smpb, den, aen, p1u, p1d, eoc;
     logic [9:2] pa, pb, na, nb;
     logic [9:0] code;
     real        residue;
 
     apusar_model dut (
-        .clk, .rst_n, .vinp, .vinn, .slewp(slope), .slewn(slope), .vdd(supply),
-        .q, .smpt, .smpb, .den, .pa, .pb, .na, .nb, .p1u, .p1d, .code, .eoc, .residue
+        .clk, .rst_n, .start, .pd, .vinp, .vinn, .slewp(slope), .slewn(slope), .vdd(supply),
+        .q, .smpt, .smpb, .den, .aen, .pa, .pb, .na, .nb, .p1u, .p1d, .code, .eoc, .residue
     );
 
     // CLOCK
     // The clock stops after a fixed count of cycles, so a stalled stimulus ends the run
-    // before the figures are printed.
+    // before the figures are printed. Its edges fall on multiples of HALF.
     initial begin
         repeat (2 * CYCLE_LIMIT) #(HALF) clk = ~clk;
     end
@@ -94,12 +98,13 @@ module logic_tb;
 
     // CHECKS
     int failures = 0;
-    int conversion = -1;
+    int conversions = 0;
+    string place = "reset";                  // names the failures
     bit running = 1'b0;
-    realtime start = 0.0;
+    logic [9:0] held = '0;                   // code expected between conversions
 
     task fail(input string text);
-        $display("FAIL conversion %0d: %s", conversion, text);
+        $display("FAIL %s: %s", place, text);
         failures++;
     endtask
 
@@ -108,29 +113,29 @@ module logic_tb;
         return "rising";
     endfunction
 
-    task check_level(input string name, input logic value, input logic expected, input int cycle,
-                     input bit low_half);
+    task check_level(input string name, input logic value, input logic expected, input string moment);
         if (value !== expected)
-            fail($sformatf("%s is %b after the %s edge of c%0d, expected %b", name, value,
-                           edge_name(low_half), cycle, expected));
+            fail($sformatf("%s is %b after %s, expected %b", name, value, moment, expected));
     endtask
 
     // The code is held from the rising edge of c15, so a wrong code counts once.
     task check_cycle(input int cycle, input bit low_half, input logic [9:0] code_expected);
         logic smpt_expected, smpb_expected, den_expected;
+        string moment;
 
         smpt_expected = cycle < 3 || (cycle == 3 && !low_half);
         smpb_expected = cycle <= 3;
         den_expected = (cycle == 4 && low_half) || (cycle >= 5 && cycle <= 14) ||
                        (cycle == 15 && !low_half);
+        moment = $sformatf("the %s edge of c%0d", edge_name(low_half), cycle);
 
-        check_level("smpt", smpt, smpt_expected, cycle, low_half);
-        check_level("smpb", smpb, smpb_expected, cycle, low_half);
-        check_level("den", den, den_expected, cycle, low_half);
-        check_level("eoc", eoc, cycle == 15, cycle, low_half);
+        check_level("smpt", smpt, smpt_expected, moment);
+        check_level("smpb", smpb, smpb_expected, moment);
+        check_level("den", den, den_expected, moment);
+        check_level("aen", aen, 1'b1, moment);
+        check_level("eoc", eoc, cycle == 15, moment);
         if (code !== code_expected)
-            fail($sformatf("code is %0d after the %s edge of c%0d, expected %0d", code,
-                           edge_name(low_half), cycle, code_expected));
+            fail($sformatf("code is %0d after %s, expected %0d", code, moment, code_expected));
     endtask
 
     task check_hold;
@@ -140,63 +145,248 @@ module logic_tb;
                            pa, pb, na, nb, p1u, p1d));
     endtask
 
+    // Idle is the hold-off state of c15 without eoc.
+    task check_idle(input logic aen_expected, input string moment);
+        check_level("smpt", smpt, 1'b0, moment);
+        check_level("smpb", smpb, 1'b0, moment);
+        check_level("den", den, 1'b0, moment);
+        check_level("aen", aen, aen_expected, moment);
+        check_level("eoc", eoc, 1'b0, moment);
+        if (code !== held)
+            fail($sformatf("code is %0d after %s, expected %0d", code, moment, held));
+    endtask
+
     // EDGES
     // Level checks after each clock edge miss a change in the middle of a half cycle, so every
-    // change of a checked output must also fall on a clock edge.
-    always @(smpt or smpb or den or eoc or code) begin
+    // change of a checked output must also fall on a clock edge. Only reset may move them
+    // between edges.
+    always @(smpt or smpb or den or aen or eoc or code) begin
         real halves;
         if (running) begin
-            halves = ($realtime - start) / HALF;
+            halves = $realtime / HALF;
             if (halves - $floor(halves + 0.5) > 1.0e-4 || $floor(halves + 0.5) - halves > 1.0e-4)
-                fail($sformatf("smpt %b smpb %b den %b eoc %b code %0d change at %.3f ns, between clock edges",
-                               smpt, smpb, den, eoc, code, $realtime));
+                fail($sformatf("smpt %b smpb %b den %b aen %b eoc %b code %0d change at %.3f ns, between clock edges",
+                               smpt, smpb, den, aen, eoc, code, $realtime));
         end
     end
 
-    // CONVERSIONS
-    initial begin : stimulus
-        logic [9:0] ideal, held;
+    // STEPS
+    int next_input = 0;
 
+    // One whole conversion on the next input from the coming rising edge, which must begin c0,
+    // or from the rising edge just passed.
+    task convert(input bit begun = 1'b0);
+        logic [9:0] ideal;
+        int index;
+
+        index = next_input % differential.size();
+        next_input++;
+        ideal = ideal_code(differential[index]);
+        for (int cycle = 0; cycle < 16; cycle++) begin
+            if (cycle > 0 || !begun) begin
+                @(posedge clk);
+                #1;
+            end
+            if (cycle == 0) begin
+                vinp = common[index] + differential[index] / 2;
+                vinn = common[index] - differential[index] / 2;
+            end
+            if (cycle == 15) begin
+                check_cycle(cycle, 1'b0, ideal);
+                held = code;
+            end else begin
+                check_cycle(cycle, 1'b0, held);
+            end
+
+            @(negedge clk);
+            #1;
+            check_cycle(cycle, 1'b1, held);
+            if (cycle == 4) check_hold();
+        end
+        conversions++;
+    endtask
+
+    // Idle half cycles from the coming edge of the given kind.
+    task idle(input int halves, input logic aen_expected, input bit low_half = 1'b0);
+        for (int count = 0; count < halves; count++) begin
+            if (low_half) @(negedge clk);
+            else @(posedge clk);
+            #1 check_idle(aen_expected, $sformatf("the %s edge of idle half cycle %0d",
+                                                 edge_name(low_half), count));
+            low_half = !low_half;
+        end
+    endtask
+
+    // A level change on start or pd at a delay after the coming falling edge, without waiting.
+    typedef enum {START, PD} line_name;
+
+    task automatic drive_after_falling(input line_name line, input logic value, input real delay);
+        fork
+            begin
+                @(negedge clk);
+                #(delay);
+                if (line == START) start = value;
+                else pd = value;
+            end
+        join_none
+    endtask
+
+    // Reset asserted asynchronously, held over two cycles in the hold-off state with aen high.
+    task assert_reset(input real delay);
+        #(delay);
+        running = 1'b0;
+        rst_n = 1'b0;
+        held = '0;
+        #0.1 running = 1'b1;
+        check_idle(1'b1, "reset is asserted");
+        idle(4, 1'b1);
+    endtask
+
+    // SCENARIOS
+    // Conversion on demand and power-down follow the back-to-back set, each from a known
+    // state. A change of start or pd a little after falling edge F is taken by the next falling
+    // edge, reaches the second flop one cycle later, and the rising edge after that acts on it,
+    // so five idle half cycles from F come first.
+    real phases [8] = '{0.3, 8.1, 15.9, 23.7, 31.55, 39.4, 47.2, 55.0};
+
+    task start_held_low;
+        drive_after_falling(START, 1'b0, 5 * PERIOD + HALF + 13.7);
+        place = "start dropped in c6, last conversion";
+        convert();
+        place = "start held low, idle";
+        idle(2 * IDLE_CYCLES, 1'b1);
+    endtask
+
+    task start_pulses;
+        foreach (phases[k]) begin
+            place = $sformatf("start pulsed %.2f ns after a falling edge", phases[k]);
+            fork
+                begin
+                    @(negedge clk);
+                    #(phases[k]) start = 1'b1;
+                    #(PERIOD) start = 1'b0;
+                end
+            join_none
+            idle(5, 1'b1, 1'b1);
+            convert();
+            idle(2 * IDLE_CYCLES, 1'b1);
+        end
+    endtask
+
+    // pd rises at a delay after the rising edge of the given cycle of the conversion that start
+    // begins. That conversion ends, then aen falls, and nothing converts until pd falls again.
+    task power_down_in_conversion(input int cycle, input real delay);
+        string label;
+        label = $sformatf("pd raised in c%0d", cycle);
+        place = {label, ", first conversion"};
+        drive_after_falling(START, 1'b1, 20.0);
+        fork
+            begin
+                repeat (cycle + 4) @(posedge clk);
+                #(delay) pd = 1'b1;
+            end
+        join_none
+        idle(5, 1'b1, 1'b1);
+        convert();
+        place = {label, ", powered down"};
+        idle(2 * IDLE_CYCLES, 1'b0);
+
+        place = {label, ", pd falls"};
+        drive_after_falling(PD, 1'b0, 44.0);
+        idle(5, 1'b0, 1'b1);
+        place = {label, ", wake-up cycle"};
+        idle(2, 1'b1);
+        place = {label, ", first conversion after power-down"};
+        drive_after_falling(START, 1'b0, 3 * PERIOD + 5.0);
+        convert();
+        place = {label, ", start low"};
+        idle(2 * IDLE_CYCLES, 1'b1);
+    endtask
+
+    // Power-down while idle, pd released with start low, then start alone wakes the core.
+    task power_down_idle;
+        place = "pd raised while idle";
+        drive_after_falling(PD, 1'b1, 27.0);
+        idle(5, 1'b1, 1'b1);
+        idle(2 * IDLE_CYCLES, 1'b0);
+        place = "pd low and start low after power-down";
+        drive_after_falling(PD, 1'b0, 51.0);
+        idle(2 * IDLE_CYCLES, 1'b0, 1'b1);
+        place = "start after power-down";
+        drive_after_falling(START, 1'b1, 9.0);
+        idle(5, 1'b0, 1'b1);
+        place = "start after power-down, wake-up cycle";
+        idle(2, 1'b1);
+        place = "start after power-down, first conversion";
+        convert();
+        place = "start after power-down, back to back";
+        convert();
+    endtask
+
+    // rst_n rises at an offset after a rising edge R, with start high throughout. The
+    // synchroniser lets go at the second falling edge after the release, so c0 begins two
+    // cycles after R if the release comes before R's falling edge and three cycles after R if
+    // it comes after. A release exactly on the falling edge may take either.
+    real releases [12] = '{0.0, NEAR, PERIOD / 8, PERIOD / 4, 3 * PERIOD / 8, HALF - NEAR,
+                          HALF, HALF + NEAR, 5 * PERIOD / 8, 3 * PERIOD / 4,
+                          7 * PERIOD / 8, PERIOD - NEAR};
+
+    task reset_releases;
+        foreach (releases[k]) begin
+            place = $sformatf("reset released %.2f ns after a rising edge", releases[k]);
+            repeat ((5 * k) % 16) @(posedge clk);
+            assert_reset(7.0 + 4.0 * (k % 6));
+            @(posedge clk);
+            fork
+                #(releases[k]) rst_n = 1'b1;
+            join_none
+            #1 check_idle(1'b1, "the rising edge of the release");
+            idle(3, 1'b1, 1'b1);
+            if (releases[k] > HALF) begin
+                idle(2, 1'b1);
+                convert();
+            end else if (releases[k] == HALF) begin
+                @(posedge clk);
+                #1;
+                if (smpb) begin
+                    convert(1'b1);
+                end else begin
+                    check_idle(1'b1, "the rising edge two cycles after the release");
+                    idle(1, 1'b1, 1'b1);
+                    convert();
+                end
+            end else begin
+                convert();
+            end
+        end
+    endtask
+
+    // RUN
+    initial begin : stimulus
         build_inputs();
 
         repeat (RESET_CYCLES) @(posedge clk);
         @(negedge clk);
         #10 rst_n = 1'b1;
-        start = $realtime - 10 + HALF;
         running = 1'b1;
+        place = "released from reset";
+        idle(4, 1'b1);
 
-        held = '0;
         for (int index = 0; index < differential.size(); index++) begin
-            conversion = index;
-            ideal = ideal_code(differential[index]);
-            for (int cycle = 0; cycle < 16; cycle++) begin
-                @(posedge clk);
-                #1;
-                if (cycle == 0) begin
-                    vinp = common[index] + differential[index] / 2;
-                    vinn = common[index] - differential[index] / 2;
-                end
-                if (cycle == 15) begin
-                    check_cycle(cycle, 1'b0, ideal);
-                    held = code;
-                end else begin
-                    check_cycle(cycle, 1'b0, held);
-                end
-
-                @(negedge clk);
-                #1;
-                check_cycle(cycle, 1'b1, held);
-                if (cycle == 4) check_hold();
-            end
+            place = $sformatf("conversion %0d", index);
+            convert();
         end
 
-        conversion = differential.size();
-        @(posedge clk);
-        #1;
-        check_cycle(0, 1'b0, held);
+        start_held_low();
+        start_pulses();
+        power_down_in_conversion(1, 17.0);
+        power_down_in_conversion(6, 40.0);
+        power_down_in_conversion(14, 10.0);
+        power_down_idle();
+        reset_releases();
         running = 1'b0;
 
-        $display("conversions = %0d", differential.size());
+        $display("conversions = %0d", conversions);
         $display("failures = %0d", failures);
         $finish(0);
     end

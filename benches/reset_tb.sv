@@ -5,20 +5,23 @@ module reset_tb;
     localparam real PERIOD = 62.5;           // ns, 16 MHz
     localparam real HALF = PERIOD / 2;
     localparam int HOLD_CYCLES = 2;
+    localparam int WIDTH = 49;               // output bits
 
     logic clk = 1'b0;
     logic rst_n;                             // unknown until power-up
+    logic start, pd;
     logic q;
 
-    logic       smpt, smpb, den, p1u, p1d, eoc;
+    logic       smpt, smpb, den, aen, p1u, p1d, eoc;
     logic [9:2] pa, pb, na, nb;
     logic [9:0] code;
 
     sar_ctrl dut (
-        .clk, .rst_n, .q, .smpt, .smpb, .den, .pa, .pb, .na, .nb, .p1u, .p1d, .code, .eoc
+        .clk, .rst_n, .start, .pd, .q, .smpt, .smpb, .den, .aen, .pa, .pb, .na, .nb, .p1u, .p1d,
+        .code, .eoc
     );
 
-    wire [47:0] outputs = {smpt, smpb, den, pa, pb, na, nb, p1u, p1d, code, eoc};
+    wire [WIDTH - 1:0] outputs = {smpt, smpb, den, aen, pa, pb, na, nb, p1u, p1d, code, eoc};
 
     // CLOCK
     initial begin
@@ -27,27 +30,30 @@ module reset_tb;
 
     // CHECKS
     int failures = 0;
-    logic [47:0] unknown_seen = '0;          // output bits found X or Z at any check
+    logic [WIDTH - 1:0] unknown_seen = '0;   // output bits found X or Z at any check
 
+    // Under reset, and until the synchroniser lets go, the core is powered in the hold-off state.
     task check(input string moment);
-        logic [47:0] unknown;
+        logic [WIDTH - 1:0] unknown;
 
-        for (int bit_index = 0; bit_index < 48; bit_index++)
+        for (int bit_index = 0; bit_index < WIDTH; bit_index++)
             unknown[bit_index] = outputs[bit_index] === 1'bx || outputs[bit_index] === 1'bz;
         if (unknown != '0) begin
             $display("UNKNOWN %s: outputs %b", moment, outputs);
             unknown_seen |= unknown;
         end
 
-        if (smpt !== 1'b0 || smpb !== 1'b0 || den !== 1'b0) begin
-            $display("FAIL %s: smpt %b smpb %b den %b, expected the hold-off state", moment,
-                     smpt, smpb, den);
+        if (smpt !== 1'b0 || smpb !== 1'b0 || den !== 1'b0 || aen !== 1'b1) begin
+            $display("FAIL %s: smpt %b smpb %b den %b aen %b, expected the hold-off state with aen high",
+                     moment, smpt, smpb, den, aen);
             failures++;
         end
     endtask
 
-    // Reset is held over clock edges, then released in the middle of a low half cycle.
-    task hold_and_release(input string label);
+    // Reset is held over clock edges with start and pd unknown, then released in the middle of a
+    // low half cycle. The synchroniser holds the logic until the second falling edge after the
+    // release, and c0 may begin at the rising edge after it.
+    task hold_and_release(input string label, input logic start_after, input logic pd_after);
         #0.1 check($sformatf("%s, as reset is asserted", label));
         repeat (HOLD_CYCLES) begin
             @(posedge clk);
@@ -55,9 +61,24 @@ module reset_tb;
             @(negedge clk);
             #1 check($sformatf("%s, falling edge under reset", label));
         end
-        #9 rst_n = 1'b1;
+        #4 start = start_after;
+        pd = pd_after;
+        #5 rst_n = 1'b1;
         #0.1 check($sformatf("%s, as reset is released", label));
-        #(HALF - 10.2) check($sformatf("%s, before the first rising edge", label));
+        repeat (2) begin
+            @(posedge clk);
+            #1 check($sformatf("%s, rising edge in the synchroniser", label));
+            @(negedge clk);
+            #1 check($sformatf("%s, falling edge in the synchroniser", label));
+        end
+        #(HALF - 1.1) check($sformatf("%s, before the first rising edge out of reset", label));
+    endtask
+
+    task assert_reset;
+        q = 1'bx;
+        start = 1'bx;
+        pd = 1'bx;
+        rst_n = 1'b0;
     endtask
 
     // SEQUENCE
@@ -68,8 +89,8 @@ module reset_tb;
         // Reset is asserted before the first clock edge. Icarus takes the else branch on an
         // unknown rst_n, which could clear a register that reset itself leaves unknown.
         q = 1'bx;
-        #10 rst_n = 1'b0;
-        hold_and_release("power-up");
+        #10 assert_reset();
+        hold_and_release("power-up", 1'b1, 1'b0);
 
         // A reset in each half of every cycle, with the comparator random or unknown before it.
         seed = 3;
@@ -87,13 +108,29 @@ module reset_tb;
                 #(PERIOD / 4);
                 half_name = "high";
             end
-            q = 1'bx;
-            rst_n = 1'b0;
-            hold_and_release($sformatf("reset in the %s half of c%0d", half_name, position / 2));
+            assert_reset();
+            hold_and_release($sformatf("reset in the %s half of c%0d", half_name, position / 2),
+                             1'b1, 1'b0);
         end
 
+        // A reset while idle, released into power-down, and a reset while powered down, which
+        // must raise aen at once.
+        start = 1'b0;
+        q = 1'b0;
+        repeat (20) @(posedge clk);
+        #7 assert_reset();
+        hold_and_release("reset while idle", 1'b0, 1'b1);
+        repeat (8) @(posedge clk);
+        #1;
+        if (aen !== 1'b0) begin
+            $display("FAIL powered down before the reset: aen %b, expected 0", aen);
+            failures++;
+        end
+        #20 assert_reset();
+        hold_and_release("reset while powered down", 1'b0, 1'b0);
+
         count = 0;
-        for (int bit_index = 0; bit_index < 48; bit_index++)
+        for (int bit_index = 0; bit_index < WIDTH; bit_index++)
             count += unknown_seen[bit_index];
         $display("unknown_outputs = %0d", count);
         $display("failures = %0d", failures);
