@@ -20,8 +20,8 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # DRIVERS AND LOADS
-# q leaves the comparator's SR latch through a 2 um / 1 um inverter, close to inv_2. clk and
-# rst_n come in from the macro's pins and are given the same drive.
+# q leaves the comparator's SR latch through a 2 um / 1 um inverter, close to inv_2. clk, rst_n,
+# start and pd come in from the macro's pins and are given the same drive.
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 
 # Each output drives the input of one transistor buffer, about 2 fF, over up to 100 um of wire.
@@ -36,12 +36,14 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 8.0 [get_ports q]
 set_input_delay {*}$outside -min 0.0 [get_ports q]
 
-# rst_n is asynchronous. Its release must reach every register within 5 ns, well inside a half
-# cycle, so that registers of one edge leave reset at the same edge. The input delay only gives
-# the port a clock, and the bound replaces its recovery check.
-set_input_delay 0.0 -clock clk [get_ports rst_n]
-set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n, start and pd are asynchronous, and each enters a two-flop synchroniser on the falling
+# edge. Each must reach its first flop within 5 ns, well inside a half cycle. The input delay
+# only gives a port a clock, and the bound replaces its setup or recovery check. The
+# synchronised reset is timed from its flop by the recovery and removal checks of the registers.
+set asynchronous [get_ports {rst_n start pd}]
+set_input_delay 0.0 -clock clk $asynchronous
+set_max_delay 5.0 -ignore_clock_latency -from $asynchronous
+set_false_path -hold -from $asynchronous
 
 # OUTPUTS
 # The array settles in 25 ns of the 31.25 ns low half and the drivers' input buffers take about

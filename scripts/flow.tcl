@@ -168,6 +168,7 @@ proc flow::main {} {
     lassign [worst_slacks [file join $reports 6_slack.rpt]] setup hold
     set violations [route_violations [file join $logs 5_2_route.log]]
     set power [power_uw [file join $reports 6_power.rpt]]
+    set idle_power [power_uw [file join $reports 6_power_idle.rpt]]
     lassign [size [file join $reports 6_size.rpt]] cells area
 
     puts "sar_ctrl on sky130hd: $cells cells, $area um2 without taps and fill"
@@ -176,6 +177,7 @@ proc flow::main {} {
     puts [format "hold_slack_ns = %.4f" $hold]
     puts "route_violations = $violations"
     puts [format "logic_power_uw = %.2f" $power]
+    puts [format "logic_idle_power_uw = %.2f" $idle_power]
 }
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {

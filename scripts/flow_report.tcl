@@ -43,12 +43,17 @@ foreach corner {slow fast} {
 }
 
 # POWER
-# The clock toggles twice a cycle at 16 MHz. Every comparator decision is a fresh random bit, so
-# q changes on half of the cycles, and rst_n stays high. The timer carries these through the
-# registers and gates.
+# Back-to-back conversion at 1 MS/s. The clock toggles twice a cycle at 16 MHz. Every comparator
+# decision is a fresh random bit, so q changes on half of the cycles, and rst_n, start and pd
+# stay still. The timer carries these through the registers and gates.
 set_power_activity -input -activity 0.5
-set_power_activity -input_ports [get_ports rst_n] -activity 0.0
+set_power_activity -input_ports [get_ports {rst_n start pd}] -activity 0.0
 report_power -corner typical > $reports/6_power.rpt
+
+# Idle with start low. Every register holds, while the clock tree and the registers' clock pins
+# still toggle and q keeps deciding with aen high.
+set_power_activity -pins [all_registers -output_pins] -activity 0.0
+report_power -corner typical > $reports/6_power_idle.rpt
 
 # SIZE
 # Taps, fill and decaps are left out.
