@@ -15,7 +15,7 @@ comparator decision time at 0.98 mV
 * DUT
 xsupply vdd vss 0 fixture_supply
 xclock clk fixture_clock
-xcomp inp inn clk q qb vdd vss comparator
+xcomp inp inn clk vdd q qb vdd vss comparator
 xwires inp inn xcomp.outp xcomp.outn clk q qb vss wires_comparator
 
 * TOP PLATES

@@ -15,6 +15,11 @@
 .param tstop={ripple_amplitude > 0 ? tstart+ripple_delay+8*tconv+10n : tstart+8*tconv+10n}
 .csparam ripple_delay={ripple_delay}
 
+* MODES
+* Back to back from reset.
+vstart start 0 {vdd}
+vpd pd 0 0
+
 * INPUTS
 * Each step lands at c0 of its conversion with a 2 ns edge.
 vinp_source inp_source 0 pwl(

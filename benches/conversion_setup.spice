@@ -1,8 +1,8 @@
 * CONVERSION SETUP
 * Board, logic and macro shared by the conversion benches. The bench adds the input
-* sources vinp_source and vinn_source, the supply ripple on node ripple, the transient and
-* its control. The cosimulated logic keeps its state through ngspice's reset command, so a
-* bench runs one transient, without reset or alterparam.
+* sources vinp_source and vinn_source, the logic's start and pd inputs, the supply ripple on
+* node ripple, the transient and its control. The cosimulated logic keeps its state through
+* ngspice's reset command, so a bench runs one transient, without reset or alterparam.
 
 .include benches/fixture.spice
 .include spice/apusar.spice
@@ -37,22 +37,24 @@ xvcm vcm fixture_reference level={vcm_level}
 xclock clk fixture_clock
 
 * LOGIC
-* Reset is released 35 ns before the rising edge that starts c0 of the first conversion.
-vreset rst_n 0 pwl(0 0 {tstart-35n} 0 {tstart-34n} {vdd})
+* Reset is released 4 ns before a falling edge. The logic's synchroniser lets it go at the next
+* falling edge, 31 ns before the rising edge that starts c0 of the first conversion.
+vreset rst_n 0 pwl(0 0 {tstart-97.5n} 0 {tstart-96.5n} {vdd})
 .model sar_logic d_cosim simulation="$ROOT/build/cosim/sar_cosim.so"
-asense [clk rst_n q] [dclk drst_n dq] fixture_adc
-alogic [dclk drst_n dq]
-+ [dsmpt dsmpb dden dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2
+asense [clk rst_n start pd q] [dclk drst_n dstart dpd dq] fixture_adc
+alogic [dclk drst_n dstart dpd dq]
++ [dsmpt dsmpb dden daen dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2
 +  dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dp1u dp1d dc9 dc8 dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0 deoc] sar_logic
-adrive [dsmpt dsmpb dden dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2
+adrive [dsmpt dsmpb dden daen dpa9 dpa8 dpa7 dpa6 dpa5 dpa4 dpa3 dpa2 dpb9 dpb8 dpb7 dpb6 dpb5 dpb4 dpb3 dpb2 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2
 +  dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dp1u dp1d]
-+ [smpt_cell smpb_cell den_cell pa9_cell pa8_cell pa7_cell pa6_cell pa5_cell pa4_cell pa3_cell pa2_cell pb9_cell pb8_cell pb7_cell pb6_cell pb5_cell pb4_cell pb3_cell pb2_cell
++ [smpt_cell smpb_cell den_cell aen_cell pa9_cell pa8_cell pa7_cell pa6_cell pa5_cell pa4_cell pa3_cell pa2_cell pb9_cell pb8_cell pb7_cell pb6_cell pb5_cell pb4_cell pb3_cell pb2_cell
 +  na9_cell na8_cell na7_cell na6_cell na5_cell na4_cell na3_cell na2_cell nb9_cell nb8_cell nb7_cell nb6_cell nb5_cell nb4_cell nb3_cell nb2_cell p1u_cell p1d_cell] fixture_dac
 
 * output resistance of the driving cells
 rsmpt smpt_cell smpt {rcell}
 rsmpb smpb_cell smpb {rcell}
 rden den_cell den {rcell_den}
+raen aen_cell aen {rcell}
 rpa9 pa9_cell pa9 {rcell}
 rpa8 pa8_cell pa8 {rcell}
 rpa7 pa7_cell pa7 {rcell}
@@ -95,5 +97,5 @@ aqb [qb] [dqb] fixture_adc
 bcode code 0 v = 512*(v(c9) > {vdd/2}) + 256*(v(c8) > {vdd/2}) + 128*(v(c7) > {vdd/2}) + 64*(v(c6) > {vdd/2}) + 32*(v(c5) > {vdd/2}) + 16*(v(c4) > {vdd/2}) + 8*(v(c3) > {vdd/2}) + 4*(v(c2) > {vdd/2}) + 2*(v(c1) > {vdd/2}) + 1*(v(c0) > {vdd/2})
 
 * MACRO
-xadc vdd vss vrefp vrefn vcm vinp vinn clk smpt smpb den pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 na9 na8 na7 na6 na5 na4 na3 na2 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 p1u p1d q qb apusar
+xadc vdd vss vrefp vrefn vcm vinp vinn clk smpt smpb den aen pa9 pa8 pa7 pa6 pa5 pa4 pa3 pa2 pb9 pb8 pb7 pb6 pb5 pb4 pb3 pb2 na9 na8 na7 na6 na5 na4 na3 na2 nb9 nb8 nb7 nb6 nb5 nb4 nb3 nb2 p1u p1d q qb apusar
 

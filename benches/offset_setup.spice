@@ -8,7 +8,7 @@
 
 * DUT
 xclock_offset clk_offset fixture_clock
-xcomp_offset inp_offset inn_offset clk_offset q_offset qb_offset vdd vss comparator
+xcomp_offset inp_offset inn_offset clk_offset vdd q_offset qb_offset vdd vss comparator
 xwires_offset inp_offset inn_offset xcomp_offset.outp xcomp_offset.outn clk_offset q_offset qb_offset
 + vss wires_comparator
 

@@ -2,14 +2,14 @@
 * Bias, preamp and its wire loads, a latch in reset as the load, and a differential source at
 * 0.9 V for .ac and .noise. The bench gives the supply.
 
-xbias_pre vbn_pre vdd vss bias
+xbias_pre vbn_pre vdd vdd vss bias
 xpreamp_pre inp_pre inn_pre outp_pre outn_pre vbn_pre vdd vss preamp
 
 * LATCH IN RESET AS THE LOAD
 * It has a supply of its own, because the operating point leaves its SR latch metastable,
 * drawing crowbar current that is no part of the preamp's.
 xsupply_latch_pre vdd_latch_pre vss_latch_pre 0 fixture_supply
-xlatch_pre outp_pre outn_pre vss_latch_pre q_pre qb_pre vdd_latch_pre vss_latch_pre latch
+xlatch_pre outp_pre outn_pre vss_latch_pre vdd_latch_pre q_pre qb_pre vdd_latch_pre vss_latch_pre latch
 xwires_pre inp_pre inn_pre outp_pre outn_pre vss q_pre qb_pre vss wires_comparator
 
 * DIFFERENTIAL INPUT AT 0.9 V

@@ -17,6 +17,11 @@ apusar conversion under 100 mVpp supply ripple with an edge just before each of 
 .func hit(conversion, cycle, halves) {begin(conversion) + cycle*tclk - 4n - halves*0.5/frip}
 .param high={ripple_amplitude/2} low={-ripple_amplitude/2}
 
+* MODES
+* Back to back from reset.
+vstart start 0 {vdd}
+vpd pd 0 0
+
 * INPUTS
 vinp_source inp_source 0 pwl(0 {vpos(input0)}
 + {begin(4)} {vpos(input0)} {begin(4)+2n} {vpos(input1)}

@@ -105,27 +105,30 @@ proc codes::disturbed_runs {table} {
 }
 
 # MAIN
-# Conversions a quiet run must hold, for each bench.
-array set codes::conversions {convert 8 ripple200 8 ripplephase 3 convert_quiet 8}
+# The run that each bench must hold, and its count of conversions. The wake bench's run is its
+# two conversions after power-down.
+array set codes::conversions {convert {quiet 8} ripple200 {quiet 8} ripplephase {quiet 3}
+    convert_quiet {quiet 8} wake {wake 2}}
 
 proc codes::main {bench folder} {
     variable conversions
     if {![info exists conversions($bench)]} {
         error "unknown bench $bench"
     }
+    lassign $conversions($bench) run count
     set table [read_table [file join $folder codes.txt]]
-    if {![dict exists $table quiet]} {
-        error "run quiet is missing"
+    if {![dict exists $table $run]} {
+        error "run $run is missing"
     }
-    set held [dict size [dict get $table quiet]]
-    if {$held != $conversions($bench)} {
-        error "run quiet holds $held conversions, not $conversions($bench)"
+    set held [dict size [dict get $table $run]]
+    if {$held != $count} {
+        error "run $run holds $held conversions, not $count"
     }
-    if {$bench eq "convert_quiet"} {
-        if {[llength [disturbed_runs $table]] > 0} {
-            error "bench convert_quiet holds a disturbed run"
+    if {$bench in {convert_quiet wake}} {
+        if {[dict size $table] > 1} {
+            error "bench $bench holds a run other than $run"
         }
-        puts "code_err_lsb = [code_error $table quiet]"
+        puts "code_err_lsb = [code_error $table $run]"
         return
     }
     set shift [worst_shift $table quiet [disturbed_runs $table]]
@@ -141,7 +144,7 @@ proc codes::main {bench folder} {
 
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     if {[llength $::argv] != 1 || ![info exists ::env(SIGNOFF_DIR)]} {
-        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh codes.tcl convert|ripple200|ripplephase|convert_quiet"
+        puts stderr "usage: SIGNOFF_DIR=FOLDER tclsh codes.tcl convert|ripple200|ripplephase|convert_quiet|wake"
         exit 2
     }
     if {[catch {codes::main [lindex $::argv 0] $::env(SIGNOFF_DIR)} message]} {

@@ -1,6 +1,6 @@
 * COMPARATOR
-.subckt comparator inp inn clk q qb vdd vss
-xbias vbn vdd vss bias
+.subckt comparator inp inn clk aen q qb vdd vss
+xbias vbn aen vdd vss bias
 xpreamp inp inn outp outn vbn vdd vss preamp
-xlatch outp outn clk q qb vdd vss latch
+xlatch outp outn clk aen q qb vdd vss latch
 .ends comparator

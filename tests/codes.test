@@ -87,7 +87,27 @@ test codes-main-5 {convert_quiet with a disturbed run fails} -body {
     puts -nonewline $handle "${text}ripple 0 512 513\n"
     close $handle
     codes::main convert_quiet $folder
-} -returnCodes error -result {bench convert_quiet holds a disturbed run}
+} -returnCodes error -result {bench convert_quiet holds a run other than quiet}
+
+test codes-main-7 {the wake figure, from the two conversions after power-down} -body {
+    set folder [makeDirectory codes_run]
+    file copy -force $cases/codes_wake.txt [file join $folder codes.txt]
+    codes::main wake $folder
+} -output "code_err_lsb = 3\n"
+
+test codes-main-8 {a wake table of one conversion fails} -body {
+    set folder [makeDirectory codes_run]
+    set handle [open [file join $folder codes.txt] w]
+    puts $handle "wake 0 512 512"
+    close $handle
+    codes::main wake $folder
+} -returnCodes error -result {run wake holds 1 conversions, not 2}
+
+test codes-main-9 {a wake bench that wrote a quiet run fails} -body {
+    set folder [makeDirectory codes_run]
+    file copy -force $cases/codes_quiet.txt [file join $folder codes.txt]
+    codes::main wake $folder
+} -returnCodes error -result {run wake is missing}
 
 test codes-bad-6 {an ideal code that a run does not hold fails} -body {
     codes::error_at [codes::read_table $cases/codes_typical.txt] quiet 640

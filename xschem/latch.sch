@@ -7,6 +7,7 @@ E {}
 C {devices/ipin.sym} -600 -300 0 0 {name=p0 lab=inp}
 C {devices/ipin.sym} -600 -270 0 0 {name=p1 lab=inn}
 C {devices/ipin.sym} -600 -240 0 0 {name=p2 lab=clk}
+C {devices/ipin.sym} -600 -225 0 0 {name=p7 lab=aen}
 C {devices/opin.sym} -600 -210 0 0 {name=p3 lab=q}
 C {devices/opin.sym} -600 -180 0 0 {name=p4 lab=qb}
 C {devices/iopin.sym} -600 -150 0 0 {name=p5 lab=vdd}
@@ -18,11 +19,11 @@ C {devices/lab_pin.sym} -520 200 0 0 {name=l1 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} -480 170 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -480 200 0 0 {name=l3 sig_type=std_logic lab=vdd}
 T {clock buffer} -440 190 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=M21 L=0.15 W=1 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.29 nrs=0.29 model=nfet_01v8 spiceprefix=X}
-T {half of M20 for a mid-rail trip} -520 335 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 300 0 0 {name=M21 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+T {with M25 in series as strong as 1 um, half of M20, for a mid-rail trip} -520 335 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} -480 270 0 0 {name=l4 sig_type=std_logic lab=clkn}
 C {devices/lab_pin.sym} -520 300 0 0 {name=l5 sig_type=std_logic lab=clk}
-C {devices/lab_pin.sym} -480 330 0 0 {name=l6 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 330 0 0 {name=l6 sig_type=std_logic lab=clkstack}
 C {devices/lab_pin.sym} -480 300 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -350 200 0 0 {name=M22 L=0.15 W=4 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.0725 nrs=0.0725 model=pfet_01v8 spiceprefix=X}
 T {drives M0 and the four reset devices, 6 um of gate} -370 235 0 0 0.15 0.15 {}
@@ -227,3 +228,16 @@ C {devices/lab_pin.sym} 1620 20 0 0 {name=l136 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 1580 50 0 0 {name=l137 sig_type=std_logic lab=qi}
 C {devices/lab_pin.sym} 1620 80 0 0 {name=l138 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 50 0 0 {name=l139 sig_type=std_logic lab=vss}
+T {clock gate, a NAND with M20 and M21: aen low holds clki low and the latch in reset} -700 420 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} -650 200 0 0 {name=M24 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.145 nrs=0.145 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -670 200 0 0 {name=l201 sig_type=std_logic lab=aen}
+C {devices/lab_pin.sym} -630 170 0 0 {name=l202 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} -630 230 0 0 {name=l203 sig_type=std_logic lab=clkn}
+C {devices/lab_pin.sym} -630 200 0 0 {name=l204 sig_type=std_logic lab=vdd}
+T {as M20} -670 235 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} -500 420 0 0 {name=M25 L=0.15 W=2 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.145 nrs=0.145 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -520 420 0 0 {name=l205 sig_type=std_logic lab=aen}
+C {devices/lab_pin.sym} -480 390 0 0 {name=l206 sig_type=std_logic lab=clkstack}
+C {devices/lab_pin.sym} -480 450 0 0 {name=l207 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -480 420 0 0 {name=l208 sig_type=std_logic lab=vss}
+T {as M21} -520 455 0 0 0.15 0.15 {}
