@@ -215,6 +215,38 @@ to pay for their benches.
   is built with `let` first.
 - **Sampler ripple bench wrote no samples.** nutmeg read `sampler_$record.txt` as the variable
   `record.txt`. The name is braced, `sampler_{$record}.txt`.
+- **Steady-state stress of 1.9500039 V at ff_hot and 1.9500068 V at ff, 1.9 V, -20 C with high
+  passives**, against the 1.95 V budget (bench `bootsw`, schematic, `signoff sim` of each corner;
+  the bench prints these as 1.95 and 1.95001). Both maxima fall on the first time points of the
+  steady-state window, 18 ns after smp falls at the cell. From there the die's common mode
+  against board ground (vdd and vss together, with vdd - vss flat) alternates in sign from one
+  0.1 ns time point to the next by about 30 uV. Nodes tied to a rail follow it, but smp, driven
+  from board ground through the 6 kohm of its cell, and the boosted gate, which the off segments
+  couple to vin and its 1 pF pad, follow it only in part:
+
+  | corner | nodes | devices and terminals | figure |
+  |---|---|---|---|
+  | ff_hot | smp to smpx | MB1 and MB2, gate to drain | 1.9500039 V |
+  | ff_hot | smp to vdd | MB2, gate to source | 1.9500032 V |
+  | ff_high_rc | g to vdd | MCT gate to source, MOFF1 gate to drain | 1.9500068 V |
+
+  The alternation comes from the integration. In copies of the same decks run with Gear
+  integration, or with half the time step, it is under 0.3 uV by the start of the window. The
+  maxima are then the supply itself 20 ns after a rising ripple edge, 1.9500002 V at ff_hot and
+  1.9500035 V with high passives, on the devices that hold a rail at each terminal (MB1 drain to
+  source, MB3 gate to source and drain to source, among others). That tail is the slow pole of the VDD bank, which its 10 um
+  resistor overdamps (a time constant of about 2.2 ns with high passives).
+  Tried: the VDD bank's resistor widened from 10 to 13 um (8.9 to 6.8 ohm at ff_hot, 10.7 to
+  8.2 ohm with high passives). The supply's tail 20 ns after a ripple edge fell from 3.6 to
+  0.1 uV with high passives, and the Gear copies read 1.9499999 V at ff_hot and 1.9500007 V with
+  high passives, the rest being the supply's settling after smp falls. The bench read 1.9500033
+  V at ff_hot and 1.9500091 V with high passives, printed as before. The overshoot after a
+  100 mV edge rose from 8.6 to 12.4 mV at ff_hot (supply, package and VDD bank alone, 0.05 ns
+  step), and `convert` read `vdd_peak_v` = 1.96212 V at ff_hot with every code exact (one run;
+  the 10 um bank was not rerun on this tree). `boost_ratio` at ff_hot moved from 0.858951 to
+  0.858915. A fourth damped device traded tail against overshoot the same way. The change left
+  the bench's figures where they were and cost 3.8 mV of overshoot on every supply edge, so the
+  resistor is back at 10 um, and the three rows stand in the pending list.
 
 ## Front-end layout
 
