@@ -27,6 +27,9 @@ module sar_ctrl (
     logic       sampled;         // set at the falling edge of c3
     logic [9:0] result;
     logic       begin_conversion;
+    logic       powered;         // converting or idle with the core on
+    logic       powered_next;
+    logic       aen_next;
 
     // SYNCHRONISERS
     // rst_n asserts at once and is released through two falling-edge flops, so the registers of
@@ -60,12 +63,38 @@ module sar_ctrl (
     // RISING EDGE
     // The logic idles in c15. Power-down wins over start, and after power-down aen rises one
     // cycle before c0.
-    assign begin_conversion = cycle == LAST_CYCLE && !pd_sync_stage2 && start_sync_stage2 && aen;
+    assign begin_conversion = cycle == LAST_CYCLE && !pd_sync_stage2 && start_sync_stage2 && powered;
+
+    always_comb begin
+        powered_next = powered;
+        if (cycle == LAST_CYCLE) begin
+            if (pd_sync_stage2)
+                powered_next = 1'b0;
+            else if (start_sync_stage2)
+                powered_next = 1'b1;
+        end
+    end
+
+    // BIAS GATING
+    // Between back-to-back conversions aen is low from the rising edge of c15 to the rising edge
+    // of c3, cycles that make no decision. A conversion from idle or from the wake-up cycle keeps
+    // aen high through c0 to c2. The end of c14 reads start and pd a cycle before c15 decides on
+    // the next conversion: a start that falls between the two reads leaves aen low for c15 alone,
+    // and one that rises between them begins a conversion with aen high throughout.
+    always_comb begin
+        if (cycle == 4'd14)
+            aen_next = start_sync_stage2 && !pd_sync_stage2 ? 1'b0 : powered_next;
+        else if (begin_conversion || cycle == 4'd0 || cycle == 4'd1)
+            aen_next = aen;
+        else
+            aen_next = powered_next;
+    end
 
     always_ff @(posedge clk or negedge sync_rst_n) begin
         if (!sync_rst_n) begin
             cycle <= LAST_CYCLE;
             track <= 1'b0;
+            powered <= 1'b1;
             aen   <= 1'b1;
             code  <= '0;
             eoc   <= 1'b0;
@@ -73,13 +102,8 @@ module sar_ctrl (
             if (cycle != LAST_CYCLE || begin_conversion)
                 cycle <= cycle + 4'd1;
             track <= begin_conversion || (cycle < 4'd3);
-
-            if (cycle == LAST_CYCLE) begin
-                if (pd_sync_stage2)
-                    aen <= 1'b0;
-                else if (start_sync_stage2)
-                    aen <= 1'b1;
-            end
+            powered <= powered_next;
+            aen   <= aen_next;
 
             if (cycle == 4'd14) begin
                 code <= result;
