@@ -156,12 +156,19 @@ module apusar_model (
 
     // COMPARATOR
     // aen gates the comparator's clock. The comparator is held in reset with the sequencer, so
-    // that it draws no noise before the sequencer's first rising edge.
+    // that it draws no noise before the sequencer's first rising edge. Its noise is drawn at
+    // every rising edge while the core is powered, whether or not aen is high, so that a seed
+    // gives the same draws with the bias gated between conversions; q takes it only while aen
+    // is high.
     always @(posedge clk or negedge sequencer.sync_rst_n) begin
-        if (!sequencer.sync_rst_n)
+        real noise;
+        if (!sequencer.sync_rst_n) begin
             q <= 1'b0;
-        else if (aen)
-            q <= residue + offset + offset_vdd * (vdd - vdd_fit) + sigma_cmp * $dist_normal(seed, 0, 1_000_000) / 1.0e6 > 0.0;
+        end else if (sequencer.powered) begin
+            noise = sigma_cmp * $dist_normal(seed, 0, 1_000_000) / 1.0e6;
+            if (aen)
+                q <= residue + offset + offset_vdd * (vdd - vdd_fit) + noise > 0.0;
+        end
     end
 
 endmodule
