@@ -119,7 +119,8 @@ module logic_tb;
     endtask
 
     // The code is held from the rising edge of c15, so a wrong code counts once.
-    task check_cycle(input int cycle, input bit low_half, input logic [9:0] code_expected);
+    task check_cycle(input int cycle, input bit low_half, input logic [9:0] code_expected,
+                     input logic aen_expected);
         logic smpt_expected, smpb_expected, den_expected;
         string moment;
 
@@ -132,7 +133,7 @@ module logic_tb;
         check_level("smpt", smpt, smpt_expected, moment);
         check_level("smpb", smpb, smpb_expected, moment);
         check_level("den", den, den_expected, moment);
-        check_level("aen", aen, 1'b1, moment);
+        check_level("aen", aen, aen_expected, moment);
         check_level("eoc", eoc, cycle == 15, moment);
         if (code !== code_expected)
             fail($sformatf("code is %0d after %s, expected %0d", code, moment, code_expected));
@@ -174,9 +175,11 @@ module logic_tb;
     int next_input = 0;
 
     // One whole conversion on the next input from the coming rising edge, which must begin c0,
-    // or from the rising edge just passed.
-    task convert(input bit begun = 1'b0);
+    // or from the rising edge just passed. aen is high from c3 to c14; aen_head is its level
+    // over c0 to c2 and aen_tail over c15.
+    task convert(input logic aen_head, input logic aen_tail, input bit begun = 1'b0);
         logic [9:0] ideal;
+        logic aen_expected;
         int index;
 
         index = next_input % differential.size();
@@ -191,16 +194,19 @@ module logic_tb;
                 vinp = common[index] + differential[index] / 2;
                 vinn = common[index] - differential[index] / 2;
             end
+            if (cycle <= 2) aen_expected = aen_head;
+            else if (cycle == 15) aen_expected = aen_tail;
+            else aen_expected = 1'b1;
             if (cycle == 15) begin
-                check_cycle(cycle, 1'b0, ideal);
+                check_cycle(cycle, 1'b0, ideal, aen_expected);
                 held = code;
             end else begin
-                check_cycle(cycle, 1'b0, held);
+                check_cycle(cycle, 1'b0, held, aen_expected);
             end
 
             @(negedge clk);
             #1;
-            check_cycle(cycle, 1'b1, held);
+            check_cycle(cycle, 1'b1, held, aen_expected);
             if (cycle == 4) check_hold();
         end
         conversions++;
@@ -218,6 +224,8 @@ module logic_tb;
     endtask
 
     // A level change on start or pd at a delay after the coming falling edge, without waiting.
+    // Seen with Icarus 13: two calls in a row both acted with the second call's arguments, so
+    // two changes within one wait go in a fork of their own.
     typedef enum {START, PD} line_name;
 
     task automatic drive_after_falling(input line_name line, input logic value, input real delay);
@@ -242,6 +250,23 @@ module logic_tb;
         idle(4, 1'b1);
     endtask
 
+    // Back-to-back cycles from c0 up to the given count of rising edges, then reset at a delay
+    // after the last of them, or from now with none.
+    task reset_in_conversion(input int cycles, input real delay);
+        real waited;
+        waited = 0.0;
+        for (int cycle = 0; cycle < cycles; cycle++) begin
+            if (cycle > 0) begin
+                @(negedge clk);
+                #1 check_cycle(cycle - 1, 1'b1, held, cycle - 1 >= 3);
+            end
+            @(posedge clk);
+            #1 check_cycle(cycle, 1'b0, held, cycle >= 3);
+            waited = 1.0;
+        end
+        assert_reset(delay - waited);
+    endtask
+
     // SCENARIOS
     // Conversion on demand and power-down follow the back-to-back set, each from a known
     // state. A change of start or pd a little after falling edge F is taken by the next falling
@@ -252,7 +277,7 @@ module logic_tb;
     task start_held_low;
         drive_after_falling(START, 1'b0, 5 * PERIOD + HALF + 13.7);
         place = "start dropped in c6, last conversion";
-        convert();
+        convert(1'b0, 1'b1);
         place = "start held low, idle";
         idle(2 * IDLE_CYCLES, 1'b1);
     endtask
@@ -268,14 +293,96 @@ module logic_tb;
                 end
             join_none
             idle(5, 1'b1, 1'b1);
-            convert();
+            convert(1'b1, 1'b1);
             idle(2 * IDLE_CYCLES, 1'b1);
         end
     endtask
 
+    // LATE START
+    // Delays count from the falling edge of c0. The end of c14 reads start as it stood at the
+    // falling edge of c13, and the end of c15 reads it as it stood at the falling edge of c14.
+    // A fall before the first read ends the conversions with aen high through c15. A fall
+    // between the reads stops the next conversion but leaves aen low for c15 alone, high again
+    // from the first idle edge. A later fall lets one more conversion run, with aen low over its
+    // c0 to c2 and high through its c15.
+    real late_falls [6] = '{13 * PERIOD - 5.0, 13 * PERIOD + 5.0, 13 * PERIOD + 40.0,
+                            14 * PERIOD + 5.0, 14 * PERIOD + 40.0, 15 * PERIOD + 20.0};
+
+    task start_falls_late;
+        string label;
+        foreach (late_falls[k]) begin
+            label = $sformatf("start falls %.2f ns after the falling edge of c0", late_falls[k]);
+            place = {label, ", from idle"};
+            drive_after_falling(START, 1'b1, 20.0);
+            idle(5, 1'b1, 1'b1);
+            convert(1'b1, 1'b0);
+
+            place = {label, ", back to back"};
+            drive_after_falling(START, 1'b0, late_falls[k]);
+            if (late_falls[k] < 13 * PERIOD) begin
+                convert(1'b0, 1'b1);
+            end else if (late_falls[k] < 14 * PERIOD) begin
+                convert(1'b0, 1'b0);
+            end else begin
+                convert(1'b0, 1'b0);
+                place = {label, ", one more conversion"};
+                convert(1'b0, 1'b1);
+            end
+            place = {label, ", idle"};
+            idle(2 * IDLE_CYCLES, 1'b1);
+        end
+    endtask
+
+    // A conversion from idle whose start falls in c3 and rises again late. A rise before the
+    // first read keeps the conversions back to back, with aen low from c15 to c2. A rise between
+    // the reads begins the next conversion at once with aen high throughout. A later rise leaves
+    // one idle cycle before the next conversion, which keeps aen high throughout too.
+    real late_rises [5] = '{13 * PERIOD - 5.0, 13 * PERIOD + 5.0, 13 * PERIOD + 40.0,
+                            14 * PERIOD + 5.0, 14 * PERIOD + 40.0};
+
+    task start_rises_late;
+        string label;
+        foreach (late_rises[k]) begin
+            label = $sformatf("start rises again %.2f ns after the falling edge of c0", late_rises[k]);
+            place = {label, ", first conversion"};
+            drive_after_falling(START, 1'b1, 20.0);
+            idle(5, 1'b1, 1'b1);
+            fork
+                begin
+                    @(negedge clk);
+                    #(3 * PERIOD + 5.0) start = 1'b0;
+                    #(late_rises[k] - 3 * PERIOD - 5.0) start = 1'b1;
+                end
+            join_none
+            if (late_rises[k] < 13 * PERIOD) begin
+                convert(1'b1, 1'b0);
+                place = {label, ", back to back"};
+                drive_after_falling(START, 1'b0, 5 * PERIOD + 5.0);
+                convert(1'b0, 1'b1);
+            end else if (late_rises[k] < 14 * PERIOD) begin
+                convert(1'b1, 1'b1);
+                place = {label, ", next conversion at once"};
+                drive_after_falling(START, 1'b0, 5 * PERIOD + 5.0);
+                convert(1'b1, 1'b1);
+            end else begin
+                convert(1'b1, 1'b1);
+                place = {label, ", idle cycle"};
+                idle(2, 1'b1);
+                place = {label, ", next conversion"};
+                drive_after_falling(START, 1'b0, 5 * PERIOD + 5.0);
+                convert(1'b1, 1'b1);
+            end
+            place = {label, ", idle"};
+            idle(2 * IDLE_CYCLES, 1'b1);
+        end
+    endtask
+
+    // POWER-DOWN
     // pd rises at a delay after the rising edge of the given cycle of the conversion that start
-    // begins. That conversion ends, then aen falls, and nothing converts until pd falls again.
-    task power_down_in_conversion(input int cycle, input real delay);
+    // begins. That conversion ends and nothing converts until pd falls again. With pd read at
+    // the end of c14, aen stays high through c15 and falls at its end; pd raised in c14 comes too
+    // late for that read, so aen falls at the start of c15 as between back-to-back conversions.
+    task power_down_in_conversion(input int cycle, input real delay, input logic aen_tail);
         string label;
         label = $sformatf("pd raised in c%0d", cycle);
         place = {label, ", first conversion"};
@@ -287,7 +394,7 @@ module logic_tb;
             end
         join_none
         idle(5, 1'b1, 1'b1);
-        convert();
+        convert(1'b1, aen_tail);
         place = {label, ", powered down"};
         idle(2 * IDLE_CYCLES, 1'b0);
 
@@ -298,12 +405,13 @@ module logic_tb;
         idle(2, 1'b1);
         place = {label, ", first conversion after power-down"};
         drive_after_falling(START, 1'b0, 3 * PERIOD + 5.0);
-        convert();
+        convert(1'b1, 1'b1);
         place = {label, ", start low"};
         idle(2 * IDLE_CYCLES, 1'b1);
     endtask
 
-    // Power-down while idle, pd released with start low, then start alone wakes the core.
+    // Power-down while idle, pd released with start low, then start alone wakes the core and
+    // conversions follow back to back.
     task power_down_idle;
         place = "pd raised while idle";
         drive_after_falling(PD, 1'b1, 27.0);
@@ -318,11 +426,12 @@ module logic_tb;
         place = "start after power-down, wake-up cycle";
         idle(2, 1'b1);
         place = "start after power-down, first conversion";
-        convert();
+        convert(1'b1, 1'b0);
         place = "start after power-down, back to back";
-        convert();
+        convert(1'b0, 1'b0);
     endtask
 
+    // RESET RELEASES
     // rst_n rises at an offset after a rising edge R, with start high throughout. The
     // synchroniser lets go at the second falling edge after the release, so c0 begins two
     // cycles after R if the release comes before R's falling edge and three cycles after R if
@@ -334,8 +443,7 @@ module logic_tb;
     task reset_releases;
         foreach (releases[k]) begin
             place = $sformatf("reset released %.2f ns after a rising edge", releases[k]);
-            repeat ((5 * k) % 16) @(posedge clk);
-            assert_reset(7.0 + 4.0 * (k % 6));
+            reset_in_conversion((5 * k) % 16, 7.0 + 4.0 * (k % 6));
             @(posedge clk);
             fork
                 #(releases[k]) rst_n = 1'b1;
@@ -344,24 +452,26 @@ module logic_tb;
             idle(3, 1'b1, 1'b1);
             if (releases[k] > HALF) begin
                 idle(2, 1'b1);
-                convert();
+                convert(1'b1, 1'b0);
             end else if (releases[k] == HALF) begin
                 @(posedge clk);
                 #1;
                 if (smpb) begin
-                    convert(1'b1);
+                    convert(1'b1, 1'b0, 1'b1);
                 end else begin
                     check_idle(1'b1, "the rising edge two cycles after the release");
                     idle(1, 1'b1, 1'b1);
-                    convert();
+                    convert(1'b1, 1'b0);
                 end
             end else begin
-                convert();
+                convert(1'b1, 1'b0);
             end
         end
     endtask
 
     // RUN
+    // The first conversion out of reset keeps aen high through c0 to c2, and every one after it
+    // has aen low there.
     initial begin : stimulus
         build_inputs();
 
@@ -374,14 +484,16 @@ module logic_tb;
 
         for (int index = 0; index < differential.size(); index++) begin
             place = $sformatf("conversion %0d", index);
-            convert();
+            convert(index == 0, 1'b0);
         end
 
         start_held_low();
         start_pulses();
-        power_down_in_conversion(1, 17.0);
-        power_down_in_conversion(6, 40.0);
-        power_down_in_conversion(14, 10.0);
+        start_falls_late();
+        start_rises_late();
+        power_down_in_conversion(1, 17.0, 1'b1);
+        power_down_in_conversion(6, 40.0, 1'b1);
+        power_down_in_conversion(14, 10.0, 1'b0);
         power_down_idle();
         reset_releases();
         running = 1'b0;

@@ -50,6 +50,14 @@ module reset_tb;
         end
     endtask
 
+    // aen alone, at a clock edge out of reset.
+    task check_aen(input logic expected, input string moment);
+        if (aen !== expected) begin
+            $display("FAIL %s: aen %b, expected %b", moment, aen, expected);
+            failures++;
+        end
+    endtask
+
     // Reset is held over clock edges with start and pd unknown, then released in the middle of a
     // low half cycle. The synchroniser holds the logic until the second falling edge after the
     // release, and c0 may begin at the rising edge after it.
@@ -93,19 +101,26 @@ module reset_tb;
         hold_and_release("power-up", 1'b1, 1'b0);
 
         // A reset in each half of every cycle, with the comparator random or unknown before it.
+        // The first conversion out of reset keeps aen high to the end of c14, and with start
+        // still high aen falls at c15.
         seed = 3;
         for (int position = 0; position < 32; position++) begin
             for (int cycle = 0; cycle <= position / 2; cycle++) begin
                 @(posedge clk);
                 if (position % 4 == 3) q = 1'bx;
                 else q = $dist_uniform(seed, 0, 1);
-                if (cycle < position / 2 || position % 2 == 1) @(negedge clk);
+                #1 check_aen(cycle < 15, $sformatf("rising edge of c%0d out of reset", cycle));
+                if (cycle < position / 2 || position % 2 == 1) begin
+                    @(negedge clk);
+                    #1 check_aen(cycle < 15, $sformatf("falling edge of c%0d out of reset", cycle));
+                end
             end
+            // reset 10 ns after a falling edge or a quarter cycle after a rising edge, check included
             if (position % 2 == 1) begin
-                #10;
+                #9;
                 half_name = "low";
             end else begin
-                #(PERIOD / 4);
+                #(PERIOD / 4 - 1);
                 half_name = "high";
             end
             assert_reset();
@@ -114,17 +129,27 @@ module reset_tb;
         end
 
         // A reset while idle, released into power-down, and a reset while powered down, which
-        // must raise aen at once.
+        // must raise aen at once. start falls before the conversion out of the last reset has
+        // read it, so aen stays high through that conversion and the idle cycles after it.
         start = 1'b0;
         q = 1'b0;
-        repeat (20) @(posedge clk);
-        #7 assert_reset();
+        for (count = 0; count < 20; count++) begin
+            if (count > 0) begin
+                @(negedge clk);
+                #1 check_aen(1'b1, $sformatf("falling edge %0d after start falls", count - 1));
+            end
+            @(posedge clk);
+            #1 check_aen(1'b1, $sformatf("rising edge %0d after start falls", count));
+        end
+        #6 assert_reset();
         hold_and_release("reset while idle", 1'b0, 1'b1);
-        repeat (8) @(posedge clk);
-        #1;
-        if (aen !== 1'b0) begin
-            $display("FAIL powered down before the reset: aen %b, expected 0", aen);
-            failures++;
+        for (count = 0; count < 8; count++) begin
+            if (count > 0) begin
+                @(negedge clk);
+                #1 check_aen(1'b0, $sformatf("falling edge %0d released into power-down", count - 1));
+            end
+            @(posedge clk);
+            #1 check_aen(1'b0, $sformatf("rising edge %0d released into power-down", count));
         end
         #20 assert_reset();
         hold_and_release("reset while powered down", 1'b0, 1'b0);
