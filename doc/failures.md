@@ -332,6 +332,27 @@ to pay for their benches.
   configuration.
 
 
+## Modes
+
+- **The wake row held with aen raised as late as den.** The first plan was to catch a late aen on
+  the first conversion after power-down, with aen rising at the falling edge of c4 instead of one
+  cycle before c0. With the wake-up inputs of the first cut (512 then 998) every code read exactly
+  at tt, ss_cold and ff_hot (bench `wake`, schematic core, scratch copies of the logic). The bias
+  branch charges the tail's gate in about 25 ns even at ss_cold, so at the first compare the
+  preamp already gave 7.4 mV of its settled 8.8 mV for 0.89 mV at its input. What the wake-up
+  depends on is the comparator's clock at the first compare. The fault that stands in the
+  configuration raises aen half a cycle after it, and the one with den is caught by the logic
+  bench.
+- **A first compare that never fired read the right code.** With aen raised after the first
+  compare, the logic takes as the MSB the decision that the SR latch held through power-down.
+  That decision is not the last bit of the conversion before: den falls at c15 and kicks the top
+  plates about 24 mV apart, and the compare at the next rising edge, as aen falls, decides on
+  that. With 767 before and 510 after, the held decision happened to give the right MSB and the
+  code read 510 (tt, schematic core). The wake bench now converts twice after power-down, with
+  inputs 1.5 LSB either side of mid-scale, so their MSBs differ and whichever decision the latch
+  holds, one of them reads 2 LSB off when the first compare is lost. The scratch fault then read
+  511 and 512 at tt and ss_cold.
+
 ## Model
 
 - **The sampled noise from `.noise` read 88 uV where kT/C gives 41 uV.** A `.noise` of the top
