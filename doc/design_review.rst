@@ -6,7 +6,7 @@ by hand. A second review of the plan added case S1. Each finding below has its f
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
 the first whole circuit added F1 to F8, a review of the built specification added G1 to G9, and a
 review of the drawn array added H1 to H6. "The last whole CI run" is the run that the results
-table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 5279942 on
+table of the README and the datasheet quote, `.ci/run` on a clean clone of commit c0c3e33 on
 2026-12-25. Its benches run the front end and both CDAC arrays extracted from their layouts and
 every other block as a schematic with estimated wire loads. Figures from before the layouts are
 schematic.
@@ -33,8 +33,8 @@ schematic.
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.043, 0.039
-       and 0.014 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.035, 0.045
+       and 0.034 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
        show. Near Nyquist it modulates the tracking lag.
@@ -68,8 +68,8 @@ schematic.
        VREFN to VSS is depleted at 0.4 V.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
-     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.072,
-       0.078 and 0.068 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.073,
+       0.079 and 0.070 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
@@ -80,17 +80,23 @@ schematic.
        run, 14 mV over the 1.95 V of the supply with ripple. Bench ``bootsw`` prints the peak Vgd at
        the start of tracking and the steady-state stress, which skips 20 ns after each edge of
        smp, of the input step and of the ripple. At ff_hot (schematic, ``signoff sim``) it reads
-       1.95004 V, the on-chip supply itself at 1.9 V plus 50 mV of ripple across a plain
-       inverter, so the budget stands open by 40 uV; the peak Vgd as tracking starts is 2.016 V.
+       1.9500039 V, printed as 1.95, on the input buffer's MB1 and MB2 gate to drain at the first
+       time point of the window, 18 ns after smp falls. There the die's common mode alternates by
+       about 30 uV from one 0.1 ns step to the next under the trapezoidal rule, and smp, driven
+       from board ground, follows it only in part. With Gear or half the step the same deck reads
+       1.9500002 V, the VDD bank's tail 20 ns after a ripple edge. The budget stands open by
+       3.9 uV after two recorded attempts (failures log), and the peak Vgd as tracking starts is
+       2.040 V.
    * - R8
      - The SNDR budget overstated mismatch and distortion, and its stretch note would have asked
        for 300 uA of preamp.
      - minor
      - Budget restated; the preamp stays near 50 uA.
      - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
-       is 60.07, 60.27 and 59.70 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
-       with a preamp noise estimate of 205, 178 and 240 uV. Power is 112.63 uW at tt on
-       transistors with the extracted front end and arrays, and the routed logic adds 108 uW (flow).
+       is 60.03, 60.28 and 59.89 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 205, 178 and 240 uV. Power is 90.53 uW at tt back to back
+       on transistors with the extracted front end and arrays, the bias gated between
+       conversions, and the routed logic adds 107 uW (flow).
    * - R9
      - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
        on-resistance spread cannot close.
@@ -104,10 +110,10 @@ schematic.
      - CI's own time, recorded in the README: 32, 39 and 51 minutes for ``make test`` in three
        whole runs of the first circuit, 22 and 23 minutes after F2, 49 minutes (298 CPU minutes)
        with the model, 65 minutes (425 CPU minutes) with the arrays drawn and single-transient
-       conversion decks (run of 07c59cd), and after H1 26 minutes (171 CPU minutes) in the last
-       whole CI run, with 29 and 31 minutes (179 and 198 CPU minutes) in two earlier runs of the
-       same sources. The model benches take 57 CPU minutes of it, each sample one ngspice start.
-       The aim of 30 minutes is met in the last whole CI run.
+       conversion decks (run of 07c59cd), after H1 26 minutes (171 CPU minutes) in the run of
+       5279942, and with the modes 26 minutes (168 CPU minutes) in the last whole CI run. The
+       model benches take 47 CPU minutes of it, each sample one ngspice start. The aim of 30
+       minutes is met in the last whole CI run.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -145,8 +151,8 @@ schematic.
        time and 147 and 151 CPU minutes in the two whole CI runs before the model, within the
        30-minute aim on 8 cores. With the model and the logic flow a whole CI run took 49 minutes and
        298 CPU minutes, and the run of 07c59cd with the arrays drawn 65 minutes and 425 CPU minutes.
-       After H1 the last whole CI run took 26 minutes and 171 CPU minutes, within the aim, and
-       two earlier runs of the same sources 29 and 31 minutes (179 and 198 CPU minutes).
+       After H1 the run of 5279942 took 26 minutes and 171 CPU minutes, within the aim, and the
+       last whole CI run, with the modes, 26 minutes and 168 CPU minutes.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
@@ -164,8 +170,9 @@ schematic.
      - Bench ``comparator_offset`` finds a sample's offset by bisection, and each model sample
        takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
-       largest 4.1 mV (schematic). In the last whole CI run the 30 SNDR samples took offsets
-       from -3.92 to +2.39 mV, and row ``sndr`` held at 59.70 dB or more.
+       largest 4.1 mV (schematic, before the bias branch gained its power-down devices). In the
+       last whole CI run the 30 SNDR samples took offsets from -3.21 to +1.81 mV, and row
+       ``sndr`` held at 59.89 dB or more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.
@@ -240,10 +247,18 @@ schematic.
      - rst_n is released on whatever edge follows, so a release inside the recovery window of the
        cycle flops can leave any of sixteen states.
      - blocks the modes
-     - A two-flop synchroniser that asserts asynchronously and releases on a falling edge, built
-       with conversion on demand.
-     - Not built yet. The logic bench will release reset at each clock phase and check the first
-       conversion, as part of the modes.
+     - A two-flop synchroniser on the falling edge of clk that asserts at once and releases the
+       logic at the second falling edge, built with conversion on demand. start and pd pass the
+       same kind of synchroniser.
+     - The logic bench releases reset at twelve phases of the clock, just before and after both
+       edges among them, and checks smpt, smpb, den, aen, eoc and the code at each edge of the
+       first conversion after each release. The reset test checks every output known and in the hold-off state under
+       reset. The flow times the release as a recovery and removal check: the worst hold slack
+       of the routed logic, 0.077 ns in the last whole CI run, is the removal check from the
+       synchroniser to the falling-edge flops. No simulation shows the synchroniser's benefit
+       itself. RTL simulation has no recovery window, and a logic that releases its registers
+       from rst_n directly passes the bench too, because the start synchroniser delays c0 by the
+       same two edges.
    * - G6
      - The datasheet gave the comparator's offset spread in mV but no offset error in LSB, and not
        the conversion sample that read every code 3 LSB low.
@@ -261,8 +276,12 @@ schematic.
    * - G8
      - The power budget left out the logic's 108 uW.
      - minor
-     - The datasheet gives the logic's power from the flow beside the analog power.
-     - The flow bench prints the logic's power at 1 MS/s.
+     - The datasheet gives the logic's power from the flow beside the analog power, converting
+       and idle.
+     - The flow bench prints the logic's power at 1 MS/s, 107 uW, and with the logic idle
+       and clk running, 86.4 uW, in the last whole CI run. The idle figure is the clock tree
+       and the flops' clock pins, and it swamps the analog core's power-down current. A clock
+       gate in sar_ctrl is not built.
    * - G9
      - The latch, c1drv and preamp schematics carried section labels but few reasons for their
        sizes.
@@ -280,10 +299,11 @@ schematic.
        50 ohm, 2 nH and 1 pF pin. The conversion decks take 6e-15 as charge tolerance, the
        loosest of a sweep at the three corners that read every code right. The README's ``make``
        converts the quiet set alone, and the small configurations run beside the macro's.
-     - The last whole CI run: ``make test`` took 26 minutes and 171 CPU minutes, with every code
+     - The run of 5279942: ``make test`` took 26 minutes and 171 CPU minutes, with every code
        of ``convert``, ``ripple200``, ``ripplephase`` and the model's transistor run exact at
        every corner. Two earlier runs of the same sources read the same figures and point counts
-       in 29 and 31 minutes (179 and 198 CPU minutes). ``convert`` prints the
+       in 29 and 31 minutes (179 and 198 CPU minutes). The last whole CI run, with the modes,
+       took 26 minutes and 168 CPU minutes, every code again exact. ``convert`` prints the
        quiet 998, which ngspice's default tolerance read as 995 at ff_hot, as
        ``accuracy_case_err_lsb``: 0 at every corner. The sweep is in the
        failures log, and the printed figures that moved are in the corner notes with both values.
@@ -315,8 +335,8 @@ schematic.
      - minor
      - ``.ci/run`` takes each command's CPU inside its own subshell, from that subshell's
        ``/proc`` entry once its children have ended.
-     - The last whole CI run: the fresh clone's ``make`` took 223 s of CPU and ``make test``
-       10307 s.
+     - The last whole CI run: the fresh clone's ``make`` took 220 s of CPU and ``make test``
+       10127 s.
    * - H6
      - The array's bottom-plate tracks run on metal 1 under a VSS sheet on metal 2, not under
        metal 3 as the plan asked, since the MIM keep-out leaves no room.

@@ -10,19 +10,22 @@ clock a conversion: four to track, ten decisions and two spare.
 
 Full scale is 2 Vpp differential around VCM = 0.9 V (1 LSB = 1.953 mV), with VREFP = 1.4 V and
 VREFN = 0.4 V from outside. The supply is 1.7 to 1.9 V and the temperature -20 to 85 C. There is no
-trim.
+trim. The logic converts on demand: conversions run back to back while `start` is high, the
+analog core's bias is off in the cycles that make no decision, and `pd` powers the core down
+while idle.
 
 ```
  VINP ──[bootsw P, 17 segments]──► bpp<16:0> ─┐  carray P ── vtp ──┐
-                                               │                    ├─► preamp ─► latch ─► q ─► sar_ctrl
- VINN ──[bootsw N, 17 segments]──► bpn<16:0> ─┘  carray N ── vtn ──┘   (resistive) (StrongARM, SR)
-                 topsw: vtp, vtn to VCM while smpt          bpdrv, c1drv ◄── pa pb na nb p1u p1d ◄──┘
+                                               │                    ├─► preamp ─► latch ─► q ─► sar_ctrl ◄── start, pd, rst_n
+ VINN ──[bootsw N, 17 segments]──► bpn<16:0> ─┘  carray N ── vtn ──┘   (resistive) (StrongARM, SR)  │
+                 topsw: vtp, vtn to VCM while smpt          bpdrv, c1drv ◄── pa pb na nb p1u p1d ◄──┤
+                                                   bias branch, latch clock ◄── aen ◄───────────────┘
 ```
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 5279942
-(2026-12-25, 12:17 to 12:44 UTC, with `CI=true` and an empty HOME): `signoff run` of
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit c0c3e33
+(2026-12-25, 14:06 to 14:33 UTC, with `CI=true` and an empty HOME): `signoff run` of
 `signoff/apusar.toml`, `signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS,
 their `report.json` and the benches' logs. The datasheet quotes the same run. "Extracted" is the
 front end and both CDAC arrays extracted from their layouts (capacitance only), with every other
@@ -39,31 +42,37 @@ name. The logic rows name none, and the flow times its own slow and fast Liberty
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins | <= 400 uW | extracted | 112.63 | - | - |
+| power | mean power from supply and reference pins, back to back | <= 400 uW | extracted | 90.53 | - | - |
 | sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
 | sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
-| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.77 | - |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
 | inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.70 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.70 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.03 | 60.28 | 59.89 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.03 | 60.28 | 59.89 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
-| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.712 | | |
-| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.205 | | |
+| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.782 | | |
+| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
-| logic_power (stretch) | logic power at 16 MHz, uW | no limit | routed, sky130hd | 108 | | |
+| logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.031 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.031 | 0.006 | 4.18 |
+| wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
+| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 116.2 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 0.98 | - | - |
 
-All five planted faults were caught in the same run. `c8_unit_in_c7`, which now moves one unit
+All seven planted faults were caught in the same run. `c8_unit_in_c7`, which moves one unit
 in the schematic and the array's layout script together, failed the DNL row at 1.042 LSB
-(sample 12) with LVS still matching, `c1_reversed` the logic bench with 539 errors,
-`boost_quarter` the row `boost_ratio` at 0.600 to 0.656, `strap_swap` the front end's LVS, and
-`carray_via_slip` the array's LVS.
+(sample 12) with LVS still matching, `c1_reversed` the logic bench with 565 errors,
+`aen_with_den` the logic bench with 2258 errors, `aen_after_first_compare` the row
+`wake_conversion` at 2 LSB at every corner, `boost_quarter` the row `boost_ratio` at 0.600 to
+0.656, `strap_swap` the front end's LVS, and `carray_via_slip` the array's LVS.
 
 The same run prints, beside the rows:
 
@@ -72,12 +81,16 @@ The same run prints, beside the rows:
 | comparator noise, preamp `.noise` estimate, nominal devices, uV rms | 205 | 178 | 240 |
 | sampled noise, kT/C of the measured top-plate totals, uV rms | 40.0 | 33.6 | 48.0 |
 | switch lag, weighted by group, nominal devices, ps | 197 | 248 | 162 |
-| comparator offset over the 10 SNDR samples, mV | -3.60 to +2.14 | -3.29 to +2.04 | -3.92 to +2.39 |
-| worst reference error at the compare instants (`convert`, quiet), LSB | 0.072 | 0.078 | 0.068 |
-| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.043 | 0.039 | 0.014 |
+| comparator offset over the 10 SNDR samples, mV | -2.96 to +1.63 | -2.69 to +1.51 | -3.21 to +1.81 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.073 | 0.079 | 0.070 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.035 | 0.045 | 0.034 |
 | error of the quiet 998, the solver's accuracy case (`convert`), LSB | 0 | 0 | 0 |
-| power at the corner (`convert`), uW | 112.63 | 93.60 | 144.71 |
-| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.865 | 1.765 | 1.964 |
+| power at the corner, back to back (`convert`), uW | 90.53 | 76.08 | 116.90 |
+| power in power-down (`powerdown`), uW | 0.052 | 0.007 | 7.95 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 116.2 | 98.1 | 140.0 |
+| mean analog power at 8 kS/s with power-down between conversions (`powerdown`), uW | 0.98 | 0.79 | 9.07 |
+| aen ahead of c0 at the core's pin after power-down (`wake`), ns | 60.8 | 60.8 | 60.8 |
+| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.864 | 1.765 | 1.964 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.816 | 2.018 |
 | top plate of one array to vss, extracted (bench `carray`), fF | 114.08 | 114.08 | 114.08 |
 | expected worst DNL of 20 samples, binary MSBs, combined and older ngspice library, LSB | 0.117, 0.696 | | |
@@ -87,8 +100,28 @@ The eight inputs of `convert` are codes 512, 998, 26, 767, 256, 640, 133 and 885
 centres, the first from reset and -0.95 FS right after +0.95 FS. Each conversion deck runs one
 transient: the eight quiet conversions, one conversion that is not read, and the same eight
 inputs under ripple, which its source starts after a delay. At every corner every code read
-exactly, quiet, under 100 mVpp and under 200 mVpp of ripple, and `ripplephase` and the model's
-transistor run read every code exactly too, as in the run before.
+exactly, quiet, under 100 mVpp and under 200 mVpp of ripple, and `ripplephase`, the model's
+transistor run and both conversions of `wake` read every code exactly too.
+
+Against the run of 5279942 the circuit gained the power-down switches of the bias branch, the
+clock gate of the latch and the gating of the bias between conversions, and the logic its
+synchronisers. Every code of every conversion deck held at every corner. The printed figures
+that moved beyond their numerical error are these, with both values:
+
+- Power back to back at tt, 112.63 uW before and 90.53 uW now, 76.08 (93.60) at ss_cold and
+  116.90 (144.71) at ff_hot, from the gated bias. With aen held high through back-to-back
+  conversions, the same quiet set reads 112.22 uW at tt (`signoff sim` of `convert_quiet` on
+  commit 7898aef), so the power-down devices alone moved it by 0.4 uW and the gating saves
+  21.7 uW, 19 %.
+- The comparator's offsets over the SNDR samples, -3.60 to +2.14 mV before at tt and -2.96 to
+  +1.63 mV now. The kit draws mismatch in the order of the devices, and the bias branch gained
+  four devices ahead of the preamp and latch, so each sample draws other values. The worst
+  SNDR moved with them, from 60.07, 60.27 and 59.70 dB to 60.03, 60.28 and 59.89 dB.
+- The decision time at ss_cold, 0.81 ns before and 0.77 ns now. The clock buffer's first stage
+  is a NAND with aen, with two 2 um devices in series in place of one 1 um device.
+- `bp<0>` against VINP, 0.043, 0.039 and 0.014 LSB before and 0.035, 0.045 and 0.034 LSB now.
+- The worst hold slack of the logic, 0.205 ns before and 0.077 ns now, a removal check from the
+  reset synchroniser to the falling-edge flops at the fast corner.
 
 Every bench reaches the macro through the board fixture of `benches/fixture.spice`. The supply
 and references come through 0.2 ohm and 2 nH a pin, and the inputs and the clock through 50 ohm,
@@ -105,39 +138,40 @@ error is printed as the accuracy case.
 ### CI time
 
 `.ci/run` prints the wall and CPU time of `make test`, each measured inside its own subshell. In
-the run above `make test` took 1574 s (26 minutes) on this machine's 8 cores and 10307 s (171
-minutes) of CPU, against 65 and 425 minutes in the run of 07c59cd. The README's `make` ran in a
-fresh clone beside it, passed, printed the eight codes and took 223 s (under 4 minutes) of CPU. The
-small configurations ran beside the macro's, one core each, and ended within the first two
-minutes. The macro's rows took 1434 s and its two faults 136 s after them.
+the run above `make test` took 1607 s (26 minutes) on this machine's 8 cores and 10127 s (168
+minutes) of CPU, against 1574 s and 10307 s in the run of 5279942 before the modes. The README's
+`make` ran in a fresh clone beside it, passed, printed the eight codes and took 220 s of CPU. The
+small configurations ran beside the macro's, one core each. The macro's rows took 1320 s and its
+four faults 283 s after them.
 
-The same sources ran whole twice before they were committed as they stand, with every row
-figure and every accepted point count of the conversion decks equal to the run above: `make
-test` took 29 minutes (179 CPU minutes) in the first and 31 minutes (198 CPU minutes) in the
-second, most benches 5 to 17 % longer for the same work. The aim of 30 minutes is met in two of
-these three runs, by 4 minutes in the run above, so the margin is about the spread between runs
-of one tree on this machine.
+The modes added the benches `powerdown` and `wake` and the fault `aen_after_first_compare`, 17
+CPU minutes in all. The other benches took less than in the run before (`sndr` 28.4 against 31.9
+minutes, `model` 11.5 against 15.0), within the spread between runs of one tree on this machine,
+so the total stayed where it was.
 
 The table gives each bench's run folders, from the start and end times of their logs
 (`tclsh scripts/run_minutes.tcl build/signoff` in the run's clone). Under the full load of the
-run a run's wall time is a little over its CPU time, so the table adds up to 179 minutes against
-the 171 that `.ci/run` measured.
+run a run's wall time is a little over its CPU time, so the table adds up to 175 minutes against
+the 168 that `.ci/run` measured.
 
 | bench or fault | run folders | minutes, all runs | longest run folder | accepted points, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| `sndr` | 30 | 31.9 | 1.4 | |
-| `convert` | 3 | 24.8 | 8.3 | 60,019 / 59,016 / 61,225 |
-| `ripple200` | 3 | 24.2 | 8.2 | 60,054 / 59,040 / 61,359 |
-| `sampler` | 3 | 22.1 | 8.1 | 50,892 / 53,559 / 48,044 |
-| `sampler_ripple` | 3 | 19.1 | 6.8 | 54,193 / 58,194 / 52,255 |
-| `ripplephase` | 3 | 18.9 | 7.0 | 49,498 / 48,512 / 50,455 |
-| `model` | 3 | 15.0 | 5.2 | |
-| fault `c8_unit_in_c7` (20 `linearity` samples) | 23 | 8.6 | 0.5 | |
-| `linearity` | 20 | 7.5 | 0.4 | |
-| `flow` | 1 | 2.8 | 2.8 | |
-| `signoff/frontend.toml`, whole, faults included | | 3.0 | 0.6 | |
+| `sndr` | 30 | 28.4 | 1.4 | |
+| `convert` | 3 | 22.9 | 7.9 | 60,336 / 59,291 / 60,428 |
+| `ripple200` | 3 | 22.5 | 7.7 | 60,310 / 59,361 / 60,437 |
+| `sampler` | 3 | 19.6 | 7.3 | 50,892 / 53,559 / 48,044 |
+| `ripplephase` | 3 | 17.1 | 5.8 | 49,921 / 48,945 / 49,936 |
+| `sampler_ripple` | 3 | 14.9 | 5.3 | 54,193 / 58,194 / 52,255 |
+| `model` | 3 | 11.5 | 4.0 | |
+| fault `c8_unit_in_c7` (20 `linearity` samples) | 23 | 8.3 | 0.5 | |
+| `linearity` | 20 | 7.3 | 0.4 | |
+| fault `aen_after_first_compare` (`wake` at three corners) | 6 | 6.9 | 2.5 | |
+| `wake` | 3 | 6.7 | 2.4 | 22,498 / 21,719 / 22,048 |
+| `powerdown` | 3 | 3.5 | 1.3 | 10,270 / 9,853 / 9,974 |
+| `flow` | 1 | 2.0 | 2.0 | |
+| `signoff/frontend.toml`, whole, faults included | | 2.3 | 0.4 | |
 | `signoff/carray.toml`, whole, fault included | | 0.5 | 0.2 | |
-| `cdacweights`, `comparator`, `logic`, fault `c1_reversed` | 7 | 0.5 | 0.1 | |
+| `cdacweights`, `comparator`, `logic`, faults `c1_reversed` and `aen_with_den` | 9 | 0.6 | 0.1 | |
 
 In the run of 07c59cd each `convert` and `ripple200` deck took 31 to 33 minutes, each
 `ripplephase` deck 15 to 18, each sampler deck 9 to 19 and the model benches about 79 minutes
@@ -157,11 +191,87 @@ configuration. Three changes brought it down:
 - The count and the schedule. The README's `make` converts the quiet set alone, and the small
   configurations run beside the macro's.
 
-Each `convert` or `ripple200` deck now takes about 9 minutes under the full load, where the
+Each `convert` or `ripple200` deck now takes about 8 minutes under the full load, where the
 longest deck may take 20. The macro's configuration runs its benches in the order of
 their rows, so `ripplephase` and `sampler_ripple`, whose rows are the project's own and come
-after the specification's, started last, 14 to 18 minutes into the run, and the last
-`ripplephase` deck ended the rows at 24 minutes. The macro's two faults took the last 2.
+after the specification's, started last, 13 to 16 minutes into the run of the macro's
+configuration, and the last `ripplephase` deck ended the rows at 22 minutes. `powerdown` and
+`wake` started 16 to 18 minutes in and ran beside them. The macro's four faults took the last 5
+minutes, most of it the `wake` decks of `aen_after_first_compare`.
+
+## Modes
+
+The logic converts on demand and can power the analog core down. The inputs `start` and `pd`
+and the reset each pass two flip-flops clocked on the falling edge of clk inside `sar_ctrl`, and
+the logic acts on them at the next rising edge. Reset asserts at once and is released at the
+second falling edge after rst_n rises, so every register leaves reset half a cycle or more ahead
+of its next active edge. The logic drives one more pin of the core, `aen`, from a flip-flop of
+its own. While aen is low the bias branch is open, so the preamp's tail and loads carry no
+current, and the comparator's clock buffer is held with the StrongARM in reset. The SR latch
+keeps its last decision.
+
+| input | high | low |
+|---|---|---|
+| `start` | conversions run back to back, as with the input tied high | the conversion in progress finishes and the logic waits in the hold-off state of c15 |
+| `pd` | once the conversion in progress ends, the core is powered down and start is ignored | the core stays powered while idle |
+
+- A conversion begins at a rising edge when start was high and pd low at the falling edge 1.5
+  cycles before. For a conversion that follows another, that is the falling edge of c14.
+- Between back-to-back conversions aen is low from the rising edge of c15 to the rising edge of
+  c3, the four cycles that make no decision, and the bias is back 2 cycles before the first
+  compare. A conversion from idle, from reset or from power-down has aen high from its start.
+- pd raised during a conversion takes effect at its end. aen falls by the end of c15 and stays
+  low until the core is woken.
+- To wake the core, pd falls and start rises. aen rises at a rising edge and c0 begins one cycle
+  later. start must be high at two successive falling edges, so a start pulse of one cycle in
+  power-down only powers the core up.
+- Reset sets aen high and the hold-off state at once. With start high and pd low, c0 begins at
+  the first rising edge after the logic leaves reset.
+
+The wake-up, with `s1` and `s2` the cycles in which the synchronisers take pd and start, `w` the
+cycle with aen high before c0, and the next conversion back to back:
+
+```
+cycle  s1  s2  w   c0  c1  c2  c3  c4   ... c14 c15 c0  c1  c2  c3
+clk    --__--__--__--__--__--__--__--__ ... --__--__--__--__--__--__
+pd     -_______________________________ ... ________________________
+start  _------------------------------- ... ------------------------
+aen    ________------------------------ ... ----________________----
+smpt   ____________--------------______ ... ________--------------__
+eoc    ________________________________ ... ____----________________
+```
+
+The run of the results above measured the modes on transistors with the extracted front end and
+arrays:
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| supply and reference current in power-down (`powerdown`), uA | 0.031 | 0.006 | 4.18 |
+| worst code error of the two conversions after power-down (`wake`), LSB | 0 | 0 | 0 |
+| power back to back, bias gated (`convert`), uW | 90.53 | 76.08 | 116.90 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 116.2 | 98.1 | 140.0 |
+| mean analog power at 8 kS/s, powered down between conversions (`powerdown`), uW | 0.98 | 0.79 | 9.07 |
+| logic power, back to back and idle with clk running (`flow`, typical Liberty), uW | 107, 86.4 | | |
+
+`powerdown` converts once from reset, with pd raised during the conversion, and averages each
+pin's current from 0.5 to 2.5 us after it on the chip side of the package, because the
+reference's board capacitor recharges through its 5 ohm for microseconds. The budget of 1 uA is
+set at tt, and the leakage at ff_hot is four times it. `wake` converts once, then powers down
+for 2.19 us and wakes for one conversion, twice, with inputs 1.5 LSB above and below mid-scale
+(513 and 510). Their first compares decide 2.9 mV on a bias that was off six cycles before, and their MSBs differ,
+so a first compare that never fires reads one of them 2 LSB off whichever decision the latch
+held. A conversion from idle has aen high throughout. Back to back, the bias is off for four
+cycles of sixteen, so a conversion costs 90.5 pJ at tt.
+
+Gating the bias between back-to-back conversions held every code of `convert`, `ripple200`,
+`ripplephase`, `wake` and the model's transistor run at every corner. It saves 21.7 uW at tt
+against aen held high (112.22 uW, `signoff sim` of `convert_quiet` on commit 7898aef). The bias
+charges the tail's gate in about 25 ns at ss_cold, which is why the wake-up depends on the
+comparator's clock at the first compare rather than on how early aen rises (failures log).
+
+The logic's own power hardly falls while idle, because its clock tree and flops are clocked
+all the time. At 8 kS/s the logic's 86.4 uW is nearly all of the macro's power unless clk is
+stopped outside the macro between conversions. A clock gate in sar_ctrl is not built.
 
 ## Model
 
@@ -169,8 +279,10 @@ after the specification's, started last, 14 to 18 minutes into the run, and the 
 itself, and Icarus runs it. At the falling edge of smpt each side samples its pin less the
 switch's lag, `vs = vin - tau(vin, vdd) * dvin/dt`. Once den is high each top plate sits at
 `VCM + sum(C_k (V_k - vs)) / C_total` plus half the sampled noise, with each group's bottom plate
-at the level its driver selects. At every rising edge the comparator decides
-`vtp - vtn + offset + offset_vdd (vdd - vdd_fit) + noise > 0`.
+at the level its driver selects. At every rising edge while aen is high the comparator decides
+`vtp - vtn + offset + offset_vdd (vdd - vdd_fit) + noise > 0`. Its noise is drawn at every
+rising edge while the core is powered, so that a seed gives the same draws whether or not the
+bias is gated.
 
 Each sample measures the parameters in one ngspice start, on the extracted front end and the
 schematic blocks at the corner and seed (`scripts/model.tcl`, decks in `benches/`):
@@ -189,7 +301,9 @@ The benches `linearity` (static transfer by bisection on every transition, noise
 (1024 coherent conversions at 497/1024 MHz, -1 dBFS, noises on) and `model` (the eight stepped
 conversions in the model and again on transistors, from the same command) print the model's rows.
 `logic` runs the self-checking testbench around the model with design values and the Icarus reset
-test of sar_ctrl.
+test of sar_ctrl. The testbench converts back to back and from idle, holds start low, pulses it
+at eight phases, raises pd in a conversion and while idle, wakes the core, and releases reset at
+twelve phases of the clock, and it checks aen at every edge.
 
 ## Drawn front end
 

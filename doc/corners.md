@@ -66,8 +66,14 @@ Every block works at every crossing. Three rows stand open in the pending list, 
   noise then grows from 0.30 to 0.31 mV rms, which costs under 0.1 dB. The preamp is not changed
   here.
 - `vgs_max_v` and `vgd_max_v` read 1.95002 V at 1.9 V. This is the open stress item of ff_hot
-  again: the on-chip supply at 1.9 V plus 50 mV of ripple across plain inverters. At 1.7 V every
-  crossing reads 1.75 V, which is the supply plus the same ripple.
+  again. At 1.7 V every crossing reads 1.75 V, which is the supply plus 50 mV of ripple. A later
+  `signoff run corners/crossings.toml --only spec` of the sources of commit 60a53f7 read
+  1.9500068 V at ff_high_rc on MCT gate to source and MOFF1 gate to drain, at the first time
+  point of the window, 18 ns after smp falls. There the die's common mode alternates by tens of
+  microvolts from one 0.1 ns step to the next under the trapezoidal rule, and the held gate
+  follows it only in part. With Gear or half the step a copy of the deck reads 1.9500035 V, the
+  VDD bank's tail 20 ns after a ripple edge. Widening the VDD bank's resistor from 10 to 13 um
+  read 1.9500091 V and was not kept (failures log).
 
 Slow and hot is the worst case for the drivers and the switch, as finding R4 of the design review
 predicted. The VREFP time constant of a 128-unit group is 1.00 ns there and the on-resistance
@@ -224,6 +230,30 @@ and its clock buffer draw 3.1 uA with the clock through its pin, against 2.8 uA 
 own clock, which now has the same pin. Figures that did not move beyond their last printed
 digit (the model's noise and lag terms, the weights, DNL and INL, the decision time and the
 peak supply) are left out.
+
+## Figures moved by the modes
+
+The bias branch gained a switch and a clamp, the latch's clock buffer a NAND with aen, and the
+logic its synchronisers and the bias gating between back-to-back conversions. Every code and
+every row held. "Before" is the whole CI run of commit 5279942 and "after" the run of c0c3e33,
+both extracted front end and arrays with schematic blocks.
+
+| figure | bench | tt, before / after | ss_cold, before / after | ff_hot, before / after |
+|---|---|---|---|---|
+| power back to back, uW | `convert` | 112.63 / 90.53 | 93.60 / 76.08 | 144.71 / 116.90 |
+| `bp<0>` against VINP as smpt falls, LSB | `convert` | 0.043 / 0.035 | 0.039 / 0.045 | 0.014 / 0.034 |
+| worst reference error at the compares, LSB | `convert` | 0.072 / 0.073 | 0.078 / 0.079 | 0.068 / 0.070 |
+| comparator offset over the 10 SNDR samples, mV | `sndr` | -3.60 to +2.14 / -2.96 to +1.63 | -3.29 to +2.04 / -2.69 to +1.51 | -3.92 to +2.39 / -3.21 to +1.81 |
+| worst SNDR, dB | `sndr` | 60.07 / 60.03 | 60.27 / 60.28 | 59.70 / 59.89 |
+| decision time at 0.98 mV, ns | `comparator` | | 0.81 / 0.77 | |
+
+The power fell with the gating. A `convert_quiet` at tt on commit 7898aef, with the new devices
+and aen held high through back-to-back conversions, reads 112.22 uW and `bp<0>` 0.035 LSB, so
+`bp<0>` moved with the new devices and the logic's reset timing, not with the gating. Which of
+them moved it was not run apart. The offsets moved
+because the kit draws mismatch in the order of the devices, and the bias branch now has four
+devices ahead of the preamp and the latch. The preamp draws 48.27 uA at tt against 48.5 uA
+before, through the switch's on-resistance in series with the bias resistor.
 
 ## CPU time
 

@@ -6,7 +6,8 @@ split capacitor DAC through bootstrapped NMOS switches while the top plates sit 
 switches single side fixed, with 512 MIM units of 2 x 2 um a side, so the comparator's common mode
 stays at VCM. A resistively loaded preamplifier drives a StrongARM latch with an SR latch behind
 it. The SAR logic is synchronous on a 16 MHz clock and takes sixteen cycles a conversion. There is
-no trim, and every figure here is untrimmed.
+no trim, and every figure here is untrimmed. The logic converts on demand, switches the analog
+core's bias off in the cycles that make no decision, and powers the core down while idle.
 
 Full scale is 2 Vpp differential around VCM = 0.9 V, so 1 LSB is 1.953 mV. The output code is
 offset binary, clamp(floor(Vd / LSB) + 512, 0, 1023) for Vd = VINP - VINN. VREFP (1.4 V), VREFN
@@ -24,12 +25,15 @@ sky130hd) are delivered as two views and joined at the macro's edge.
 | vrefp, vrefn | input | core | references, 1.4 V and 0.4 V |
 | vcm | input | core | common mode, 0.9 V |
 | vinp, vinn | input | core | differential input, each 0.4 to 1.4 V |
-| clk | input | both | 16 MHz, 50 % duty, the comparator fires on every rising edge |
-| rst_n | input | logic | asynchronous reset, low active, to the hold-off state |
+| clk | input | both | 16 MHz, 50 % duty, the comparator fires on every rising edge while aen is high |
+| rst_n | input | logic | reset, low active, to the hold-off state; asserts at once and is released through a two-flop synchroniser |
+| start | input | logic | conversions run back to back while high; synchronised to the falling edge of clk |
+| pd | input | logic | powers the analog core down once idle; synchronised to the falling edge of clk |
 | q, qb | output | core | comparator decision, held by the SR latch while clk is low |
 | smpt | logic to core | both | top-plate switches to VCM, falling edge is the sampling instant |
 | smpb | logic to core | both | bootstrapped input switches |
 | den | logic to core | both | bottom-plate drivers enabled |
+| aen | logic to core | both | analog core enabled; low opens the bias branch and stops the comparator's clock with the latch in reset |
 | pa<9:2>, pb<9:2>, na<9:2>, nb<9:2> | logic to core | both | split-group drivers, 1 selects VREFP |
 | p1u, p1d | logic to core | both | P-side C1 to VREFP or VREFN, both low leave it at VCM |
 | code<9:0> | output | logic | result, offset binary |
@@ -47,6 +51,7 @@ clk    --__--__--__--__--__--__--__--__--__--__--__--__--__--__--__--__
 smpt   --------------__________________________________________________
 smpb   ----------------________________________________________________
 den    __________________--------------------------------------------__
+aen    ____________------------------------------------------------____
 decide                     B10 B9  B8  B7  B6  B5  B4  B3  B2  B1
 eoc    ____________________________________________________________----
 ```
@@ -59,13 +64,44 @@ eoc    ____________________________________________________________----
   falling edge and moves that bit's drivers, so the array settles in the low half cycle.
 - code and eoc change at the rising edge of c15, and den falls at its falling edge, so the
   drivers are off before c0 tracks again.
-- Reset holds smpt, smpb and den low, so the boost capacitors charge from VDD. The first
-  conversion starts at c0 after at least one cycle of reset.
+- Between back-to-back conversions aen is low from the rising edge of c15 to the rising edge of
+  c3, as drawn. The bias and preamp settle in the 2 cycles before the first compare. A
+  conversion from idle, reset or power-down has aen high from c0.
+- Reset holds smpt, smpb and den low, so the boost capacitors charge from VDD, and sets aen
+  high. The logic leaves reset at the second falling edge after rst_n rises, and with start high
+  the first conversion starts at the next rising edge.
+
+### Conversion on demand and power-down
+
+start and pd each pass two flip-flops on the falling edge of clk, and the logic acts on them at
+the next rising edge.
+
+| input | high | low |
+|---|---|---|
+| start | conversions run back to back | the conversion in progress finishes, and the logic waits in the hold-off state of c15 |
+| pd | once the conversion in progress ends, aen falls and start is ignored | the core stays powered while idle |
+
+- A conversion begins at a rising edge when start was high and pd low at the falling edge 1.5
+  cycles before, for back-to-back conversions the falling edge of c14.
+- pd raised during a conversion takes effect at the end of its c15.
+- To wake the core, pd falls and start rises, and both must hold for two falling edges. aen
+  rises at a rising edge and c0 begins one cycle later, as below (`s1` and `s2` are the cycles in
+  which the synchronisers take the inputs, `w` the cycle with aen high before c0).
+
+```
+cycle  s1  s2  w   c0  c1  c2  c3  c4   ... c14 c15 c0  c1  c2  c3
+clk    --__--__--__--__--__--__--__--__ ... --__--__--__--__--__--__
+pd     -_______________________________ ... ________________________
+start  _------------------------------- ... ------------------------
+aen    ________------------------------ ... ----________________----
+smpt   ____________--------------______ ... ________--------------__
+eoc    ________________________________ ... ____----________________
+```
 
 ## Performance
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 5279942 on
-2026-12-25 from 12:17 to 12:44 UTC: `signoff run` of `signoff/apusar.toml`,
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit c0c3e33 on
+2026-12-25 from 14:06 to 14:33 UTC: `signoff run` of `signoff/apusar.toml`,
 `signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS. The corners:
 
 - tt is 1.8 V and 27 C.
@@ -84,31 +120,38 @@ cells and schematic blocks at that corner and seed. A dash is a corner that the 
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | the same under 200 mVpp | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, 1 MS/s | <= 400 uW | extracted | 112.63 uW | - | - |
+| power | mean power from supply and reference pins, 1 MS/s back to back | <= 400 uW | extracted | 90.53 uW | - | - |
 | sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
 | sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
-| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.81 | - |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.77 | - |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
 | inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.07 | 60.27 | 59.70 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.07 | 60.27 | 59.70 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.03 | 60.28 | 59.89 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.03 | 60.28 | 59.89 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
-| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.712 | | |
-| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.205 | | |
+| logic_setup_slack | worst setup slack, 5 % derate, ns | >= 0 | routed, sky130hd | 1.782 | | |
+| logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
-| logic_power (stretch) | logic power at 16 MHz, uW | no limit | routed, sky130hd | 108 | | |
+| logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.031 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.031 | 0.006 | 4.18 |
+| wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
+| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 116.2 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 0.98 | - | - |
 
 The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners,
-and its figures stand in the tt column. Both planted faults of the macro's configuration were
-caught in the same run: `c8_unit_in_c7` failed the DNL row (1.042 LSB in sample 12) and
-`c1_reversed` the logic bench (539 errors). The front end's two faults failed `boost_ratio`
-(0.600 to 0.656) and LVS, and the array's via slip failed the array's LVS.
+and its figures stand in the tt column. The four planted faults of the macro's configuration
+were caught in the same run: `c8_unit_in_c7` failed the DNL row (1.042 LSB in sample 12),
+`c1_reversed` and `aen_with_den` the logic bench (565 and 2258 errors), and
+`aen_after_first_compare` the row `wake_conversion` (2 LSB at every corner). The front end's two
+faults failed `boost_ratio` (0.600 to 0.656) and LVS, and the array's via slip failed the
+array's LVS.
 
 Every code read exactly at every corner, quiet and under 100 and 200 mVpp of ripple. Each
 conversion deck runs its quiet and ripple conversions in one transient, since the cosimulated
@@ -144,11 +187,11 @@ Under the older library's figure the binary array would sit near 0.7 LSB.
 
 ## Dynamic performance
 
-The worst SNDR is 59.70 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
-noise is highest. The least at tt and ss_cold is 60.07 and 60.27 dB. Quantisation alone gives
-60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.3 to 1.3 dB
+The worst SNDR is 59.89 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+noise is highest. The least at tt and ss_cold is 60.03 and 60.28 dB. Quantisation alone gives
+60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.2 to 1.1 dB
 over the 30 samples. The model run that the
-plot shows is sample 1 at ff_hot, 1024 coherent conversions at 497/1024 MHz.
+plot shows is sample 3 at ff_hot, 1024 coherent conversions at 497/1024 MHz.
 
 ![Output spectrum at the worst SNDR](plot_spectrum.png)
 
@@ -176,8 +219,11 @@ below gate nothing.
 
 These come from the bench `comparator_offset` (schematic comparator with its wire loads,
 bisection to 19.5 uV) in `make mismatch` on 2026-12-24 at 06:28 UTC, seeds 1 to 20. On nominal
-devices it reads within 0.010 mV of zero. In the CI run's SNDR samples, which measure each
-sample's offset on its own comparator, it lay between -3.92 and +2.39 mV.
+devices it reads within 0.010 mV of zero. That run came before the bias branch gained its
+power-down devices. The kit draws mismatch in the order of the devices, so the same seeds now
+draw other offsets, and `make mismatch` has not been run again. In the CI run's SNDR samples,
+which measure each sample's offset on its own comparator, it lay between -3.21 and +1.81 mV at
+ff_hot and within that range at the other corners.
 
 The same `make mismatch` run converted the eight stepped inputs on transistors in three samples
 at tt (bench `convert_quiet`). Sample 1 read every code 1 LSB low, sample 3 read every code
@@ -189,26 +235,42 @@ cost of a storage phase in the sixteen cycles; it is a later option and not buil
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s is 112.63 uW on transistors with
-the extracted front end and arrays. By block, at tt:
+Power from the supply and reference pins at tt, 27 C, 1 MS/s back to back is 90.53 uW on
+transistors with the extracted front end and arrays. The bias and preamp are off for c15, c0, c1
+and c2 of each conversion, where no decision is made. With aen held high through back-to-back
+conversions the same quiet set drew 112.22 uW (`signoff sim` of `convert_quiet` at tt on commit
+7898aef), so the gating saves 21.7 uW, 19 %. By block, at tt:
 
 | block | power | source |
 |---|---|---|
-| bias and preamp | 87.4 uW (48.5 uA) | bench `preamp`, schematic, `signoff sim` at tt on 2026-12-25 |
-| latch and its clock buffer | 5.5 uW (3.1 uA) | bench `comparator`, the same run, less the above |
-| drivers, boost, top-plate switches, references, leakage | 19.7 uW | `convert` power less the comparator |
-| SAR logic (sky130hd, routed) | 108 uW | flow, typical Liberty, 16 MHz, q toggling half the cycles |
+| bias and preamp | 86.9 uW while on (48.27 uA), 65.2 uW for 12 cycles of 16 | bench `preamp`, schematic, `signoff sim` at tt on commit c0c3e33 |
+| latch and its clock buffer | 5.3 uW clocked every cycle (2.92 uA), 4.0 uW for 12 of 16 | bench `comparator`, the same, less the above |
+| drivers, boost, top-plate switches, references, leakage, bias switching | about 21 uW | `convert` power less the comparator |
+| SAR logic (sky130hd, routed) | 107 uW back to back, 86.4 uW idle with clk running | flow, typical Liberty, 16 MHz |
 
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
-leaves it out. With it the macro draws about 221 uW, within the 400 uW limit.
+leaves it out. With it the macro draws about 198 uW back to back, within the 400 uW limit.
+
+In power-down the analog core draws only leakage. Its supply and reference pins carry 0.031 uA
+at tt, 0.006 uA at ss_cold and 4.18 uA at ff_hot (bench `powerdown`, 0.5 to 2.5 us after one
+conversion, currents at the chip side of each package pin). The budget of 1 uA holds at tt, the
+corner that it names. A conversion from idle or wake-up takes 116.2 pJ above the idle power at tt
+(98.1 and 140.0 pJ at ss_cold and ff_hot), so the core's mean power at 8 kS/s, with power-down
+between conversions, is 0.98 uW (0.79 and 9.07 uW). Back to back a conversion takes 90.5 pJ at
+tt, since the bias is off for four of its cycles.
+
+The logic's idle power of 86.4 uW is its clock tree and the flops' clock pins, with clk
+running. At a few kS/s it is most of the macro's power, so a system that converts slowly stops
+clk outside the macro between conversions and starts it a few cycles before raising start, which
+the synchronisers need to see. A clock gate inside sar_ctrl is not built.
 
 ## Area
 
 The drawn front end (both bootstrapped switches with their boost capacitors and the top-plate
 switches) is 193.7 x 71.2 um, 13786 um2, and each CDAC array is 102.7 x 96.4 um, 9896 um2, so
 the two arrays take 19793 um2 (`signoff run` of `signoff/frontend.toml` and
-`signoff/carray.toml`). The drivers and comparator are not drawn yet. The routed logic has 325 cells with
-3402 um2 of cell area.
+`signoff/carray.toml`). The drivers and comparator are not drawn yet. The routed logic has 359 cells with
+3806 um2 of cell area.
 
 ![Front-end layout](frontend_layout.png)
 
@@ -218,7 +280,10 @@ the two arrays take 19793 um2 (`signoff run` of `signoff/frontend.toml` and
 
 No row of stability or start-up applies. The macro has no feedback amplifier: the preamp is open
 loop, and the latch regenerates only while clk is high. The bias is a poly resistor into a diode
-NMOS, not a self-biased loop, so it has a single operating point and no start-up state.
+NMOS, not a self-biased loop, so it has a single operating point and no start-up state. aen
+switches the resistor's supply end through a PMOS and clamps the tail's gate to VSS through an
+NMOS while low, so the branch restarts from zero each time aen rises and settles within the two
+cycles before the first compare.
 
 ## Plots
 
