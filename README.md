@@ -258,10 +258,10 @@ pin's current from 0.5 to 2.5 us after it on the chip side of the package, becau
 reference's board capacitor recharges through its 5 ohm for microseconds. The budget of 1 uA is
 set at tt, and the leakage at ff_hot is four times it. `wake` converts once, then powers down
 for 2.19 us and wakes for one conversion, twice, with inputs 1.5 LSB above and below mid-scale
-(513 and 510). Their first compares decide 2.9 mV on a bias that was off six cycles before, and their MSBs differ,
-so a first compare that never fires reads one of them 2 LSB off whichever decision the latch
-held. A conversion from idle has aen high throughout. Back to back, the bias is off for four
-cycles of sixteen, so a conversion costs 90.5 pJ at tt.
+(513 and 510). Their first compares decide 2.9 mV on a bias that was off six cycles before, and
+their MSBs differ, so a first compare that never fires reads one of them 2 LSB off whichever
+decision the latch held. A conversion from idle has aen high throughout. Back to back, the bias
+is off for four cycles of sixteen, so a conversion costs 90.5 pJ at tt.
 
 Gating the bias between back-to-back conversions held every code of `convert`, `ripple200`,
 `ripplephase`, `wake` and the model's transistor run at every corner. It saves 21.7 uW at tt
