@@ -27,6 +27,7 @@ C {devices/lab_pin.sym} 320 -70 0 0 {name=l103 sig_type=std_logic lab=aenb}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {aen inverter} 280 -65 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M3 L=0.15 W=0.5 nf=1 mult=1 ad="expr('int((@nf + 1)/2) * @W / @nf * 0.29')" as="expr('int((@nf + 2)/2) * @W / @nf * 0.29')" pd="expr('2*int((@nf + 1)/2) * (@W / @nf + 0.29)')" ps="expr('2*int((@nf + 2)/2) * (@W / @nf + 0.29)')" sa=0 sb=0 sd=0 nrd=0.58 nrs=0.58 model=nfet_01v8 spiceprefix=X}
+T {half of M2, a static node} 280 35 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l105 sig_type=std_logic lab=aen}
 C {devices/lab_pin.sym} 320 -30 0 0 {name=l106 sig_type=std_logic lab=aenb}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l107 sig_type=std_logic lab=vss}
