@@ -58,6 +58,18 @@ module reset_tb;
         end
     endtask
 
+    // aen at every edge of a count of cycles, from the next rising edge
+    task check_aen_cycles(input logic expected, input int cycles, input string what);
+        for (int count = 0; count < cycles; count++) begin
+            if (count > 0) begin
+                @(negedge clk);
+                #1 check_aen(expected, $sformatf("falling edge %0d %s", count - 1, what));
+            end
+            @(posedge clk);
+            #1 check_aen(expected, $sformatf("rising edge %0d %s", count, what));
+        end
+    endtask
+
     // Reset is held over clock edges with start and pd unknown, then released in the middle of a
     // low half cycle. The synchroniser holds the logic until the second falling edge after the
     // release, and c0 may begin at the rising edge after it.
@@ -133,24 +145,10 @@ module reset_tb;
         // read it, so aen stays high through that conversion and the idle cycles after it.
         start = 1'b0;
         q = 1'b0;
-        for (count = 0; count < 20; count++) begin
-            if (count > 0) begin
-                @(negedge clk);
-                #1 check_aen(1'b1, $sformatf("falling edge %0d after start falls", count - 1));
-            end
-            @(posedge clk);
-            #1 check_aen(1'b1, $sformatf("rising edge %0d after start falls", count));
-        end
+        check_aen_cycles(1'b1, 20, "after start falls");
         #6 assert_reset();
         hold_and_release("reset while idle", 1'b0, 1'b1);
-        for (count = 0; count < 8; count++) begin
-            if (count > 0) begin
-                @(negedge clk);
-                #1 check_aen(1'b0, $sformatf("falling edge %0d released into power-down", count - 1));
-            end
-            @(posedge clk);
-            #1 check_aen(1'b0, $sformatf("rising edge %0d released into power-down", count));
-        end
+        check_aen_cycles(1'b0, 8, "released into power-down");
         #20 assert_reset();
         hold_and_release("reset while powered down", 1'b0, 1'b0);
 
