@@ -142,7 +142,12 @@ the run above `make test` took 1607 s (26 minutes) on this machine's 8 cores and
 minutes) of CPU, against 1574 s and 10307 s in the run of 5279942 before the modes. The README's
 `make` ran in a fresh clone beside it, passed, printed the eight codes and took 220 s of CPU. The
 small configurations ran beside the macro's, one core each. The macro's rows took 1320 s and its
-four faults 283 s after them.
+four faults 283 s after them. A second whole run of `.ci/run` on a clean clone of 3215c47, whose
+changes after c0c3e33 touch only documents, a schematic's text label and the reset test's loop,
+passed with `make test` in 1344 s (22 minutes) and 8906 s (148 minutes) of CPU, with every row
+figure of its report equal to the run above to the digits printed here, and the accepted point
+counts of `convert`, `ripple200`, `sampler` and `wake` equal; the difference in time is the
+spread between runs of one tree on this machine.
 
 The modes added the benches `powerdown` and `wake` and the fault `aen_after_first_compare`, 17
 CPU minutes in all. The other benches took less than in the run before (`sndr` 28.4 against 31.9
