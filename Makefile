@@ -50,19 +50,22 @@ logic:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 KLAYOUT_LAYERS := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-layout: build/layout/frontend.gds build/layout/carray.gds
+layout: build/layout/frontend.gds build/layout/carray.gds build/layout/comparator.gds build/layout/drivers.gds
 
-build/layout/%.gds: layout/%.tcl layout/geometry.tcl
+build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/devices.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
 
-layout-png: build/layout/frontend.png build/layout/carray.png
+layout-png: build/layout/frontend.png build/layout/carray.png build/layout/comparator.png build/layout/drivers.png
 
-# The array's picture has its own size; the front end's takes the script's default.
+# The array, the comparator and the drivers have pictures of their own sizes; the front end's
+# takes the script's default.
 build/layout/carray.png: LAYOUT_SIZE := -rd size=1000x940
+build/layout/comparator.png: LAYOUT_SIZE := -rd size=500x1130
+build/layout/drivers.png: LAYOUT_SIZE := -rd size=1800x200
 
 build/layout/%.png: build/layout/%.gds scripts/layout_png.py
 	klayout -b -r scripts/layout_png.py -rd gds=$< -rd png=$@ -rd lyp=$(KLAYOUT_LAYERS) $(LAYOUT_SIZE)

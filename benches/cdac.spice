@@ -2,6 +2,7 @@ CDAC settling and hold leakage
 
 .include benches/fixture.spice
 .include spice/cdac.spice
+.include spice/drivers.spice
 .include spice/wires_cdac.spice
 .include spice/decoupling.spice
 

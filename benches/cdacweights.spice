@@ -9,7 +9,9 @@ cdac weights: the charge each driver group moves onto the held top plates
 .include spice/frontend.spice
 .include spice/wires_frontend.spice
 .include spice/cdac.spice
+.include spice/drivers.spice
 .include spice/wires_cdac.spice
+.include spice/comparator.spice
 
 .include benches/weights_setup.spice
 .include benches/weights_control.spice

@@ -16,7 +16,7 @@ comparator decision time at 0.98 mV
 xsupply vdd vss 0 fixture_supply
 xclock clk fixture_clock
 xcomp inp inn clk vdd q qb vdd vss comparator
-xwires inp inn xcomp.outp xcomp.outn clk q qb vss wires_comparator
+xwires clk q qb vss wires_comparator
 
 * TOP PLATES
 * One carray a side with every bottom plate on one driven node. The 10 Gohm path only sets the

@@ -1,7 +1,7 @@
 * COMPARATOR OFFSET SETUP
-* The comparator with its wire loads, clocked from 20 ns, its inputs on one carray a side. The
-* level is set at the operating point through 10 Gohm, so the plates float and take the
-* kickback as the top plates do. The bench gives the supply.
+* The comparator with its wire loads to the logic, clocked from 20 ns, its inputs on one carray
+* a side. The level is set at the operating point through 10 Gohm, so the plates float and take
+* the kickback as the top plates do. The bench gives the supply.
 
 .param vdiff=0
 .param tclk0=20n
@@ -9,8 +9,7 @@
 * DUT
 xclock_offset clk_offset fixture_clock
 xcomp_offset inp_offset inn_offset clk_offset vdd q_offset qb_offset vdd vss comparator
-xwires_offset inp_offset inn_offset xcomp_offset.outp xcomp_offset.outn clk_offset q_offset qb_offset
-+ vss wires_comparator
+xwires_offset clk_offset q_offset qb_offset vss wires_comparator
 
 * TOP PLATES
 xarray_offset_p inp_offset botp_offset botp_offset botp_offset botp_offset botp_offset botp_offset

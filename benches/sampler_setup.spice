@@ -5,6 +5,7 @@
 .include spice/frontend.spice
 .include spice/wires_frontend.spice
 .include spice/cdac.spice
+.include spice/drivers.spice
 .include spice/wires_cdac.spice
 .include spice/decoupling.spice
 

@@ -1,6 +1,7 @@
 * CDAC WEIGHTS SETUP
-* Front end (switches off) and CDAC with their wire loads, the top plates held at VCM. Used by
-* the cdacweights bench and by the model's parameter deck, which also runs the switches from it.
+* Front end (switches off), CDAC and comparator with their wire loads, the top plates held at
+* VCM. Used by the cdacweights bench and by the model's parameter deck, which also runs the
+* switches from it.
 
 .param fmeas=1e6
 .csparam fmeas={fmeas}
@@ -98,6 +99,7 @@ xcdacwires vtp vtn
 + bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4 bpp3 bpp2 bpp1 bpp0
 + bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + vrefp vrefn vcm vss wires_cdac
-* comparator input
-cinp vtp vss 20f
-cinn vtn vss 20f
+* COMPARATOR
+* Biased, with its clock low so that the latch stays in reset as between decisions. Its input
+* pair loads each top plate and couples the two.
+xcomp vtp vtn vss vdd q_weights qb_weights vdd vss comparator

@@ -6,10 +6,10 @@ by hand. A second review of the plan added case S1. Each finding below has its f
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
 the first whole circuit added F1 to F8, a review of the built specification added G1 to G9, and a
 review of the drawn array added H1 to H6. "The last whole CI run" is the run that the results
-table of the README and the datasheet quote, `.ci/run` on a clean clone of commit c0c3e33 on
-2026-12-25. Its benches run the front end and both CDAC arrays extracted from their layouts and
-every other block as a schematic with estimated wire loads. Figures from before the layouts are
-schematic.
+table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 0c6aed7 on
+2026-12-25. Its benches run the whole core extracted from its layouts: the front end, both CDAC
+arrays, the drivers and the comparator, with the routes between them estimated. Figures from
+before the layouts are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -33,16 +33,16 @@ schematic.
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.035, 0.045
-       and 0.034 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.041, 0.035
+       and 0.040 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
        show. Near Nyquist it modulates the tracking lag.
      - costs a row
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
-     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 80.93, 76.66 and 84.27 dB at
-       tt, ss_cold and ff_hot in the last whole CI run, extracted front end and arrays. The planted fault that
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 80.83, 76.64 and 84.14 dB at
+       tt, ss_cold and ff_hot in the last whole CI run, whole core extracted. The planted fault that
        cuts the boost capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
        it fails at every corner.
@@ -68,8 +68,8 @@ schematic.
        VREFN to VSS is depleted at 0.4 V.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
-     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.073,
-       0.079 and 0.070 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+     - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.076,
+       0.082 and 0.074 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
@@ -93,10 +93,10 @@ schematic.
      - minor
      - Budget restated; the preamp stays near 50 uA.
      - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
-       is 60.03, 60.28 and 59.89 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
-       with a preamp noise estimate of 205, 178 and 240 uV. Power is 90.53 uW at tt back to back
-       on transistors with the extracted front end and arrays, the bias gated between
-       conversions, and the routed logic adds 107 uW (flow).
+       is 60.29, 60.39 and 60.09 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 153, 135 and 176 uV. Power is 96.70 uW at tt back to back
+       on transistors with the whole core extracted, the bias gated between conversions, and
+       the routed logic adds 107 uW (flow).
    * - R9
      - Body effect spreads the switch overdrive by about 30 % over the input range, so a 15 %
        on-resistance spread cannot close.
@@ -111,9 +111,10 @@ schematic.
        whole runs of the first circuit, 22 and 23 minutes after F2, 49 minutes (298 CPU minutes)
        with the model, 65 minutes (425 CPU minutes) with the arrays drawn and single-transient
        conversion decks (run of 07c59cd), after H1 26 minutes (171 CPU minutes) in the run of
-       5279942, and with the modes 26 minutes (168 CPU minutes) in the last whole CI run. The
-       model benches take 47 CPU minutes of it, each sample one ngspice start. The aim of 30
-       minutes is met in the last whole CI run.
+       5279942, with the modes 26 minutes (168 CPU minutes) in the run of c0c3e33, and with the
+       whole core extracted 93 minutes (487 CPU minutes) in the last whole CI run. The
+       aim of 30 minutes and the 49 minutes allowed for the drawn core are missed there, and the
+       case stands in the pending list.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -134,9 +135,8 @@ schematic.
      - blocks
      - Routing rule: crossings shielded to vss, and the coupling that remains scales with its
        group. The estimate is rewritten from that rule.
-     - Project row ``cdac_weights`` (0.3 LSB, nominal devices, every corner): 0.0435, 0.0364 and
-       0.0506 LSB at tt, ss_cold and ff_hot in the last whole CI run, front end and arrays
-       extracted.
+     - Project row ``cdac_weights`` (0.3 LSB, nominal devices, every corner): 0.0586, 0.0407 and
+       0.0682 LSB at tt, ss_cold and ff_hot in the last whole CI run, whole core extracted.
        On the old estimate the same bench reads 0.68 LSB at tt. ``convert`` now reads all eight
        codes exactly at every corner, 512 and 640 included.
    * - F2
@@ -151,8 +151,9 @@ schematic.
        time and 147 and 151 CPU minutes in the two whole CI runs before the model, within the
        30-minute aim on 8 cores. With the model and the logic flow a whole CI run took 49 minutes and
        298 CPU minutes, and the run of 07c59cd with the arrays drawn 65 minutes and 425 CPU minutes.
-       After H1 the run of 5279942 took 26 minutes and 171 CPU minutes, within the aim, and the
-       last whole CI run, with the modes, 26 minutes and 168 CPU minutes.
+       After H1 the run of 5279942 took 26 minutes and 171 CPU minutes, within the aim, the run of
+       c0c3e33, with the modes, 26 minutes and 168 CPU minutes, and the last whole CI run, with the
+       whole core extracted, 93 minutes and 487 CPU minutes.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
@@ -170,9 +171,10 @@ schematic.
      - Bench ``comparator_offset`` finds a sample's offset by bisection, and each model sample
        takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
-       largest 4.1 mV (schematic, before the bias branch gained its power-down devices). In the
-       last whole CI run the 30 SNDR samples took offsets from -3.21 to +1.81 mV, and row
-       ``sndr`` held at 59.89 dB or more.
+       largest 4.1 mV (schematic, before the bias branch gained its power-down devices), and on the
+       extracted core 2.03, 1.96 and 2.15 mV, largest 5.4 mV (commit 843d8a9). In the last whole
+       CI run the 30 SNDR samples took offsets from -1.87 to +4.56 mV, and row ``sndr`` held at
+       60.09 dB or more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.
@@ -186,7 +188,7 @@ schematic.
      - minor
      - Segments 0 to 8 are 0.84 um in two fingers, and 9 to 12 have two fingers too.
      - LVS of the drawn front end (80 devices match), and row ``sampler_sfdr`` on the extracted
-       front end: 111.36, 108.14 and 110.83 dB at tt, ss_cold and ff_hot in the last whole CI run.
+       front end: 108.18, 109.22 and 112.13 dB at tt, ss_cold and ff_hot in the last whole CI run.
    * - F7
      - A boost capacitor cut to a quarter moves the 64-sample ripple spur by about 5 dB against
        13 dB of margin, so no row of the macro catches it.
@@ -227,22 +229,27 @@ schematic.
      - The third harmonic came from the C1 bottom plate, which settles to VCM through c1drv's
        VCM gate, and the drawn C1 straps loaded it with 26.7 fF. Empty tracks beside the C1
        straps cut that to 16.8 fF, and c1drv's VCM gate is four times as wide.
-     - Row ``sampler_sfdr`` at every corner, extracted: 111.36, 108.14 and 110.83 dB at tt,
+     - Row ``sampler_sfdr`` at every corner, extracted: 108.18, 109.22 and 112.13 dB at tt,
        ss_cold and ff_hot in the last whole CI run. The trace,
        one parasitic group removed a run, is in the failures log.
    * - G4
      - A drawn array's top plates couple to the bottom-plate routes, and the 0.3 LSB weights row
        leaves about 0.2 fF a net. The MIM stack has no layer for a shield between a metal 3 route
-       and the metal 4 grid.
+       and the metal 4 grid. q, qb and clk hold or swing 1.8 V for a whole cycle, and 2.5 fF from
+       any of them to a top plate is half an LSB that depends on the last decision.
      - blocks the next drawn block
      - The array's routing rule as drawn: bottom-plate tracks on metal 1 under a VSS sheet on
        metal 2, since the MIM keep-out leaves no room for VSS metal 3 in a row gap, and metal 4
-       only over capm, over metal 3 at VSS or over bare field. The shielding of q, qb and clk
-       from the top plates comes with the drawn comparator.
+       only over capm, over metal 3 at VSS or over bare field. The drawn comparator takes the top
+       plates in at its left and right edges and q, qb, clk and aen out at its top edge, more
+       than 60 um away with VSS tracks between.
      - Row ``array_dnl`` of the array's own configuration, extracted: 0.0419, 0.0349 and 0.0509 LSB at tt,
        ss_cold and ff_hot in the last whole CI run. An area check of the GDS of commit 85a4ce6 in KLayout, run once and not in CI,
-       found no metal 4 over metal 1 or metal 2 without metal 3 between. The comparator's part
-       is not built yet.
+       found no metal 4 over metal 1 or metal 2 without metal 3 between. The comparator's
+       extraction in the same run holds no capacitance from q, qb, clk or the latch's internal
+       clocks to inp or inn. Row ``cdac_weights`` on the whole extracted core reads
+       0.0586, 0.0407 and 0.0682 LSB, and the drawn offset on nominal devices -0.088, -0.068
+       and -0.127 mV (row ``comparator_offset_drawn``).
    * - G5
      - rst_n is released on whatever edge follows, so a release inside the recovery window of the
        cycle flops can leave any of sixteen states.
@@ -266,13 +273,20 @@ schematic.
      - The datasheet's section on offset error gives sigma and worst case in LSB from ``make
        mismatch`` and the 3 LSB sample, and says why no row holds offset.
      - Read against ``make mismatch`` of 2026-12-24 (20 samples at each corner, schematic
-       comparator): sigma 0.77, 0.73 and 0.85 LSB, largest 1.84, 1.70 and 2.10 LSB.
+       comparator): sigma 0.77, 0.73 and 0.85 LSB, largest 1.84, 1.70 and 2.10 LSB, and against
+       ``make mismatch`` on the extracted core (sources of commit 843d8a9, drawn comparator):
+       sigma 1.04, 1.00 and 1.10 LSB, largest 2.56, 2.38 and 2.76 LSB.
    * - G7
      - The weights bench and the model load the top plates with 20 fF to VSS instead of the
        preamplifier.
      - minor
-     - Not built yet. The comparator's extracted input will load the top plates once it is drawn.
-     - The weights bench and ``model_agreement`` after the comparator is drawn.
+     - The drawn comparator, extracted, loads the top plates in the weights bench and in the
+       model's parameter deck, biased and with its clock low, so its input pair couples the two
+       top plates as between decisions. Its input wiring is 12.26 fF a side and its devices add
+       their gate capacitance.
+     - Rows ``cdac_weights`` (0.0586, 0.0407 and 0.0682 LSB) and ``model_agreement`` (0, 0
+       and 0 LSB) in the last whole CI run. The model's top-plate totals now include the
+       comparator's input.
    * - G8
      - The power budget left out the logic's 108 uW.
      - minor
@@ -302,8 +316,9 @@ schematic.
      - The run of 5279942: ``make test`` took 26 minutes and 171 CPU minutes, with every code
        of ``convert``, ``ripple200``, ``ripplephase`` and the model's transistor run exact at
        every corner. Two earlier runs of the same sources read the same figures and point counts
-       in 29 and 31 minutes (179 and 198 CPU minutes). The last whole CI run, with the modes,
-       took 26 minutes and 168 CPU minutes, every code again exact. ``convert`` prints the
+       in 29 and 31 minutes (179 and 198 CPU minutes). The run of c0c3e33, with the modes, took
+       26 minutes and 168 CPU minutes, and the last whole CI run, with the whole core extracted,
+       93 minutes and 487 CPU minutes, every code again exact. ``convert`` prints the
        quiet 998, which ngspice's default tolerance read as 995 at ff_hot, as
        ``accuracy_case_err_lsb``: 0 at every corner. The sweep is in the
        failures log, and the printed figures that moved are in the corner notes with both values.
@@ -335,8 +350,8 @@ schematic.
      - minor
      - ``.ci/run`` takes each command's CPU inside its own subshell, from that subshell's
        ``/proc`` entry once its children have ended.
-     - The last whole CI run: the fresh clone's ``make`` took 220 s of CPU and ``make test``
-       10127 s.
+     - The last whole CI run: the fresh clone's ``make`` took 585 s of CPU and ``make test``
+       29267 s.
    * - H6
      - The array's bottom-plate tracks run on metal 1 under a VSS sheet on metal 2, not under
        metal 3 as the plan asked, since the MIM keep-out leaves no room.

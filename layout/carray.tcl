@@ -1,14 +1,6 @@
-drc off
-units internal
-snap internal
-
 set root [pwd]
 source $root/layout/geometry.tcl
-file mkdir build/layout/carray
-cd build/layout/carray
-foreach old [glob -nocomplain *.mag] { file delete $old }
-load carray -silent
-box 0 0 0 0
+open_cell carray build/layout/carray
 
 # SIZES
 # Internal units, 200 per um. Positions are capm centres: column c and row r of the
@@ -318,12 +310,4 @@ for {set group 16} {$group >= 0} {incr group -1} {
 label_at vss metal3 [expr {-$pitch_x}] [expr {$y_low - 120}]
 
 # OUTPUT
-select top cell
-set bounds [box values]
-set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / double($grid)}]
-set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / double($grid)}]
-puts [format "carray: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
-save carray
-gds write ../carray.gds
-cd $root
-quit -noprompt
+close_cell carray ../carray.gds

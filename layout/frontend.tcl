@@ -1,14 +1,7 @@
-drc off
-units internal
-snap internal
-
 set root [pwd]
 source $root/layout/geometry.tcl
-file mkdir build/layout
-cd build/layout
-foreach old [glob -nocomplain *.mag] { file delete $old }
-load frontend -silent
-box 0 0 0 0
+source $root/layout/devices.tcl
+open_cell frontend build/layout
 
 # SIZES
 set boost_half {24 12}                  ;# bootsw CBA and CBB, w l in um
@@ -85,109 +78,11 @@ set boost_p {smp smpb vin vinp vdd vdd vss vss}
 set boost_n {smp smpb vin vinn vdd vdd vss vss}
 set top_ports {smp smpt vin vcm vdd vdd vss vss}
 
-# SHAPE HELPERS
-proc bounds {rects} {
-    set x1 1e9; set y1 1e9; set x2 -1e9; set y2 -1e9
-    foreach r $rects {
-        lassign $r a b c d
-        set x1 [expr {min($x1, $a)}]; set y1 [expr {min($y1, $b)}]
-        set x2 [expr {max($x2, $c)}]; set y2 [expr {max($y2, $d)}]
-    }
-    return [list $x1 $y1 $x2 $y2]
-}
-
-# Rectangles of one generated cell, by layer, read back from its saved file
-proc read_cell {name} {
-    load $name -silent
-    save $name
-    load frontend -silent
-    set layers [dict create]
-    set layer ""
-    set handle [open $name.mag]
-    foreach line [split [read $handle] "\n"] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend layers $layer [list $a $b $c $d]
-        }
-    }
-    close $handle
-    return $layers
-}
-
-# Touching rectangles of one layer merged into the bounds of each shape
-proc shapes {rects} {
-    set groups {}
-    foreach r $rects {
-        lassign $r a b c d
-        set joined [list $r]
-        set rest {}
-        foreach g $groups {
-            set hit 0
-            foreach s $g {
-                lassign $s p q u v
-                if {$a <= $u && $p <= $c && $b <= $v && $q <= $d} { set hit 1; break }
-            }
-            if {$hit} { set joined [concat $joined $g] } else { lappend rest $g }
-        }
-        set groups [concat $rest [list $joined]]
-    }
-    set result {}
-    foreach g $groups { lappend result [bounds $g] }
-    return [lsort -integer -index 0 $result]
-}
-
-# TRANSISTOR CELLS
-# The generator puts the gate contacts of a multi-finger device alternately on top and at
-# the bottom, so every finger is drawn as its own single-finger device with its contact on
-# top. Each terminal then leaves on its own metal 1 strip.
-set device_cells [dict create]
-proc transistor {type width guard} {
-    global device_cells
-    set key $type/$width/$guard
-    if {[dict exists $device_cells $key]} { return [dict get $device_cells $key] }
-    set generator [expr {$type eq "n" ? "sky130_fd_pr__nfet_01v8" : "sky130_fd_pr__pfet_01v8"}]
-    box 0 0 0 0
-    magic::gencell sky130::$generator probe w $width l 0.15 nf 1 guard $guard topc 1 botc 0 viagl 100
-    set name [instance list celldef probe]
-    select cell probe
-    delete
-    set layers [read_cell $name]
-    set all {}
-    dict for {layer rects} $layers { set all [concat $all $rects] }
-    set channel [bounds [dict get $layers [expr {$type eq "n" ? "nmos" : "pmos"}]]]
-    lassign $channel cx1 cy1 cx2 cy2
-    set strips {}
-    set gate ""
-    set body ""
-    foreach s [shapes [dict get $layers metal1]] {
-        lassign $s x1 y1 x2 y2
-        if {$y1 >= $cy2} {
-            set gate $s
-        } elseif {$x2 < $cx1 - [i 0.3]} {
-            set body $s
-        } else {
-            lappend strips $s
-        }
-    }
-    if {[llength $strips] != 2 || $gate eq ""} { error "unexpected terminals in $name" }
-    set cell [dict create name $name extent [bounds $all] strips $strips gate $gate body $body]
-    dict set device_cells $key $cell
-    return $cell
-}
-
 # PLACEMENT RECORDS
 # Each placed device: row, instance, cell, x of the cell origin, mirrored, and the nets of
 # its first strip, second strip, gate and body
 set placed {}
 set pins [dict create]                  ;# channel -> list of {net x}
-
-proc add_pin {channel net x} {
-    global pins
-    dict lappend pins $channel [list $net $x]
-}
-
-# placed x of a cell feature
-proc fx {x0 mirrored x} { return [expr {$mirrored ? $x0 - $x : $x0 + $x}] }
 
 # cells packed from left to right starting at x
 proc pack {row_name entries x gap guard below above} {
@@ -329,12 +224,7 @@ proc capacitor {w l} {
     global device_cells
     set key mim/$w/$l
     if {[dict exists $device_cells $key]} { return [dict get $device_cells $key] }
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 probe w $w l $l
-    set name [instance list celldef probe]
-    select cell probe
-    delete
-    set layers [read_cell $name]
+    lassign [generate sky130_fd_pr__cap_mim_m3_1 w $w l $l] name layers
     set cell [dict create name $name plate [bounds [dict get $layers metal3]] \
         top [bounds [dict get $layers mimcapcontact]]]
     dict set device_cells $key $cell
@@ -394,15 +284,7 @@ foreach pin [dict get $pins cap] {
     lappend column_uses [list [lindex $pin 1] 4 4]
 }
 set columns [dict create]
-set nets_in [dict create]
-foreach channel $channels {
-    foreach pin [dict get $pins $channel] {
-        set net [lindex $pin 0]
-        if {![dict exists $nets_in $net] || [lsearch [dict get $nets_in $net] $channel] < 0} {
-            dict lappend nets_in $net $channel
-        }
-    }
-}
+set nets_in [channels_of_nets $channels]
 # The switch-row taps reach vss in both of its channels.
 foreach channel {bottom gates} {
     if {[lsearch [dict get $nets_in vss] $channel] < 0} { dict lappend nets_in vss $channel }
@@ -716,11 +598,4 @@ foreach {net channel} $labels {
 }
 
 # OUTPUT
-select top cell
-set bounds [box values]
-puts "frontend: [expr {([lindex $bounds 2] - [lindex $bounds 0]) / double($grid)}] x\
-    [expr {([lindex $bounds 3] - [lindex $bounds 1]) / double($grid)}] um"
-save frontend
-gds write frontend.gds
-cd $root
-quit -noprompt
+close_cell frontend frontend.gds

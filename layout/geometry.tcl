@@ -38,3 +38,30 @@ proc label_at {name layer x y} {
     box [expr {$x - [i 0.1]}] [expr {$y - [i 0.1]}] [expr {$x + [i 0.1]}] [expr {$y + [i 0.1]}]
     label $name c $layer
 }
+
+# CELL FILES
+# A drawing script opens its cell in a folder of its own, since it clears the folder's .mag
+# files, and closes it by writing the GDS.
+proc open_cell {name folder} {
+    drc off
+    units internal
+    snap internal
+    file mkdir $folder
+    cd $folder
+    foreach old [glob -nocomplain *.mag] { file delete $old }
+    set ::top_cell $name
+    load $name -silent
+    box 0 0 0 0
+}
+
+proc close_cell {name gds} {
+    select top cell
+    set bounds [box values]
+    set width [expr {([lindex $bounds 2] - [lindex $bounds 0]) / double($::grid)}]
+    set height [expr {([lindex $bounds 3] - [lindex $bounds 1]) / double($::grid)}]
+    puts [format "%s: %.2f x %.2f um, %.0f um2" $name $width $height [expr {$width * $height}]]
+    save $name
+    gds write $gds
+    cd $::root
+    quit -noprompt
+}

@@ -555,8 +555,9 @@ proc model::worst_difference {model transistors} {
 proc model::measure {folder full} {
     variable decks
     set files {benches/fixture.spice spice/wires_frontend.spice spice/cdac.spice spice/wires_cdac.spice}
+    # The drawn cells (front end, array, drivers and comparator) come from the netlist.
     if {$full} {
-        lappend files spice/comparator.spice spice/wires_comparator.spice
+        lappend files spice/wires_comparator.spice
     }
     lappend files benches/weights_setup.spice
     if {$full} {
@@ -575,7 +576,7 @@ proc model::measure {folder full} {
     # minutes, against under 2 s a step for the comparator alone.
     if {$full} {
         variable root
-        set body [inline [file join $root benches comparator_offset.spice] {}]
+        set body [inline [file join $root benches comparator_offset.spice] {spice/comparator.spice}]
         write [file join $folder offset.spice] [deck [lindex $body 0] {}][join [lrange $body 1 end] \n]\n.end\n
         append decks(parameters) ".control\nsource [file join $folder offset.spice]\n.endc\n"
     }

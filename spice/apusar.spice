@@ -1,6 +1,7 @@
 * APUSAR MACRO
 .include frontend.spice
 .include cdac.spice
+.include drivers.spice
 .include comparator.spice
 .include decoupling.spice
 .include wires_frontend.spice
@@ -36,6 +37,6 @@ xwires_cdac vtp vtn
 + bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3 bpn2 bpn1 bpn0
 + vrefp vrefn vcm vss wires_cdac
 
-xwires_comparator vtp vtn xcomparator.outp xcomparator.outn clk q qb vss wires_comparator
+xwires_comparator clk q qb vss wires_comparator
 
 .ends apusar

@@ -1,9 +1,9 @@
-* Routes outside the drawn arrays, still estimated. The plates, tracks and top-plate grid inside
-* each array are in its extracted netlist.
+* Routes between the drawn cells, still estimated. The plates, tracks and top-plate grid inside
+* each array, and the rails along the driver row, are in the extracted netlists.
 * Top plate: about 150 um of 0.8 um metal 4 over a VSS shield on metal 3, from the array's corner
 * to the comparator's input and the front end's top switch, 20 fF.
 * Bottom plate: 10 fF of route from the driver row to the array's track collector.
-* Rails: 60 fF each on vrefp and vrefn along the driver row, 30 fF on vcm.
+* References: straps from the pins to the driver row, about 150 um of wide metal 5, 20 fF each.
 .subckt wires_cdac vtp vtn bpp16 bpp15 bpp14 bpp13 bpp12 bpp11 bpp10 bpp9 bpp8 bpp7 bpp6 bpp5 bpp4
 + bpp3 bpp2 bpp1 bpp0 bpn16 bpn15 bpn14 bpn13 bpn12 bpn11 bpn10 bpn9 bpn8 bpn7 bpn6 bpn5 bpn4 bpn3
 + bpn2 bpn1 bpn0 vrefp vrefn vcm vss
@@ -48,8 +48,8 @@ cbn2 bpn2 vss 10f
 cbn1 bpn1 vss 10f
 cbn0 bpn0 vss 10f
 
-* RAILS
-crefp vrefp vss 60f
-crefn vrefn vss 60f
-ccm vcm vss 30f
+* REFERENCE STRAPS
+crefp vrefp vss 20f
+crefn vrefn vss 20f
+ccm vcm vss 20f
 .ends wires_cdac

@@ -24,16 +24,17 @@ while idle.
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of commit c0c3e33
-(2026-12-25, 14:06 to 14:33 UTC, with `CI=true` and an empty HOME): `signoff run` of
-`signoff/apusar.toml`, `signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS,
-their `report.json` and the benches' logs. The datasheet quotes the same run. "Extracted" is the
-front end and both CDAC arrays extracted from their layouts (capacitance only), with every other
-block schematic and the routes between blocks estimated. "Schematic" has no drawn block. "Model" is
-the real-number model with the parameters that the same run measured on the extracted cells and
-schematic blocks at that corner and seed. Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with
-high R and C; ff_hot is 1.9 V, 85 C with low R and C. A dash is a corner that the row does not
-name. The logic rows name none, and the flow times its own slow and fast Liberty corners.
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 0c6aed7
+(2026-12-25, 18:36 to 20:10 UTC, with `CI=true` and an empty HOME): `signoff run` of
+`signoff/apusar.toml`, `signoff/carray.toml`, `signoff/comparator.toml`, `signoff/drivers.toml`
+and `signoff/frontend.toml`, all five SIGNOFF PASS, their `report.json` and the benches' logs.
+The datasheet quotes the same run. "Extracted" is the whole core extracted from its layouts
+(capacitance only): the front end, both CDAC arrays, the drivers and the comparator, with the
+routes between them estimated. "Schematic" has no drawn block. "Model" is the real-number model
+with the parameters that the same run measured on the extracted core at that corner and seed.
+Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with
+low R and C. A dash is a corner that the row does not name. The logic rows name none, and the
+flow times its own slow and fast Liberty corners.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -42,18 +43,21 @@ name. The logic rows name none, and the flow times its own slow and fast Liberty
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, back to back | <= 400 uW | extracted | 90.53 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
-| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
-| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.77 | - |
+| power | mean power from supply and reference pins, back to back | <= 400 uW | extracted | 96.70 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.18 | 109.22 | 112.13 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.64 | 84.14 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0586 | 0.0407 | 0.0682 |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | extracted | - | 1.61 | - |
+| comparator_offset_drawn (project) | offset of the drawn comparator on nominal devices, mV | within +-0.5 mV | extracted | -0.088 | -0.068 | -0.127 |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
+| comparator_decision (comparator) | decision time at 0.98 mV on the comparator's own configuration, ns | <= 8 ns | extracted | - | 1.61 | - |
+| msb_settling (drivers) | differential error of the C9 step 25 ns after the decision | within +-0.25 LSB | extracted | - | 0.0046 | - |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.159 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.141 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.03 | 60.28 | 59.89 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.03 | 60.28 | 59.89 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.29 | 60.39 | 60.09 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.29 | 60.39 | 60.09 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -61,36 +65,39 @@ name. The logic rows name none, and the flow times its own slow and fast Liberty
 | logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
 | logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
-| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.031 | - | - |
-| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.031 | 0.006 | 4.18 |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.033 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.033 | 0.009 | 4.18 |
 | wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
-| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 116.2 | - | - |
-| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 0.98 | - | - |
+| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 127.3 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.08 | - | - |
 
-All seven planted faults were caught in the same run. `c8_unit_in_c7`, which moves one unit
-in the schematic and the array's layout script together, failed the DNL row at 1.042 LSB
-(sample 12) with LVS still matching, `c1_reversed` the logic bench with 565 errors,
-`aen_with_den` the logic bench with 2258 errors, `aen_after_first_compare` the row
-`wake_conversion` at 2 LSB at every corner, `boost_quarter` the row `boost_ratio` at 0.600 to
-0.656, `strap_swap` the front end's LVS, and `carray_via_slip` the array's LVS.
+All nine planted faults were caught in the same run. `c8_unit_in_c7`, which moves one unit in the
+schematic and the array's layout script together, failed the DNL row at 1.041 LSB (sample 5) with
+LVS still matching, `preamp_finger_narrow`, which draws one finger of the preamp's input pair 2 um
+narrower in the schematic and the comparator's layout script together, failed the row
+`comparator_offset_drawn` at -1.77, -1.57 and -2.02 mV at tt, ss_cold and ff_hot, `c1_reversed` the
+logic bench with 565 errors, `aen_with_den` the logic bench with 2258 errors,
+`aen_after_first_compare` the row `wake_conversion` at 2 LSB at every corner, `boost_quarter` the
+row `boost_ratio` at 0.600 to 0.656, `strap_swap` the front end's LVS, `carray_via_slip` the array's
+LVS, and `drivers_output_swap` the drivers' LVS.
 
 The same run prints, beside the rows:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| comparator noise, preamp `.noise` estimate, nominal devices, uV rms | 205 | 178 | 240 |
-| sampled noise, kT/C of the measured top-plate totals, uV rms | 40.0 | 33.6 | 48.0 |
-| switch lag, weighted by group, nominal devices, ps | 197 | 248 | 162 |
-| comparator offset over the 10 SNDR samples, mV | -2.96 to +1.63 | -2.69 to +1.51 | -3.21 to +1.81 |
-| worst reference error at the compare instants (`convert`, quiet), LSB | 0.073 | 0.079 | 0.070 |
-| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.035 | 0.045 | 0.034 |
+| comparator noise, preamp `.noise` estimate with the drawn output wiring, nominal devices, uV rms | 153 | 135 | 176 |
+| sampled noise, kT/C of the measured top-plate totals, uV rms | 39.5 | 33.2 | 47.3 |
+| switch lag, weighted by group, nominal devices, ps | 203 | 254 | 168 |
+| comparator offset over the 10 SNDR samples, drawn comparator, mV | -1.71 to +4.50 | -1.71 to +4.56 | -1.87 to +4.52 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.076 | 0.082 | 0.074 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.041 | 0.035 | 0.040 |
 | error of the quiet 998, the solver's accuracy case (`convert`), LSB | 0 | 0 | 0 |
-| power at the corner, back to back (`convert`), uW | 90.53 | 76.08 | 116.90 |
-| power in power-down (`powerdown`), uW | 0.052 | 0.007 | 7.95 |
-| energy of a conversion from idle, above idle power (`powerdown`), pJ | 116.2 | 98.1 | 140.0 |
-| mean analog power at 8 kS/s with power-down between conversions (`powerdown`), uW | 0.98 | 0.79 | 9.07 |
-| aen ahead of c0 at the core's pin after power-down (`wake`), ns | 60.8 | 60.8 | 60.8 |
-| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.864 | 1.765 | 1.964 |
+| power at the corner, back to back (`convert`), uW | 96.70 | 79.80 | 126.64 |
+| power in power-down (`powerdown`), uW | 0.057 | 0.012 | 7.94 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.2 | 157.5 |
+| mean analog power at 8 kS/s with power-down between conversions (`powerdown`), uW | 1.08 | 0.86 | 9.20 |
+| aen ahead of c0 at the core's pin after power-down (`wake`), ns | 60.8 | 60.7 | 60.7 |
+| peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.865 | 1.764 | 1.965 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.816 | 2.018 |
 | top plate of one array to vss, extracted (bench `carray`), fF | 114.08 | 114.08 | 114.08 |
 | expected worst DNL of 20 samples, binary MSBs, combined and older ngspice library, LSB | 0.117, 0.696 | | |
@@ -103,25 +110,31 @@ inputs under ripple, which its source starts after a delay. At every corner ever
 exactly, quiet, under 100 mVpp and under 200 mVpp of ripple, and `ripplephase`, the model's
 transistor run and both conversions of `wake` read every code exactly too.
 
-Against the run of 5279942 the circuit gained the power-down switches of the bias branch, the
-clock gate of the latch and the gating of the bias between conversions, and the logic its
-synchronisers. Every code of every conversion deck held at every corner. The printed figures
-that moved beyond their numerical error are these, with both values:
+Against the run of c0c3e33 the comparator and the drivers are drawn, and every bench simulates
+the whole core extracted. The top plates' load in the weights bench and the model is the
+extracted comparator instead of 20 fF, the wire estimates keep only the routes between the drawn
+cells (the top-plate route had been counted in both the array's and the comparator's estimate),
+and the bias resistor is split into the 16 segments that are drawn. Every code of every
+conversion deck held at every corner. The printed figures that moved beyond their numerical
+error are these, with both values:
 
-- Power back to back at tt, 112.63 uW before and 90.53 uW now, 76.08 (93.60) at ss_cold and
-  116.90 (144.71) at ff_hot, from the gated bias. With aen held high through back-to-back
-  conversions, the same quiet set reads 112.22 uW at tt (`signoff sim` of `convert_quiet` on
-  commit 7898aef), so the power-down devices alone moved it by 0.4 uW and the gating saves
-  21.7 uW, 19 %.
-- The comparator's offsets over the SNDR samples, -3.60 to +2.14 mV before at tt and -2.96 to
-  +1.63 mV now. The kit draws mismatch in the order of the devices, and the bias branch gained
-  four devices ahead of the preamp and latch, so each sample draws other values. The worst
-  SNDR moved with them, from 60.07, 60.27 and 59.70 dB to 60.03, 60.28 and 59.89 dB.
-- The decision time at ss_cold, 0.81 ns before and 0.77 ns now. The clock buffer's first stage
-  is a NAND with aen, with two 2 um devices in series in place of one 1 um device.
-- `bp<0>` against VINP, 0.043, 0.039 and 0.014 LSB before and 0.035, 0.045 and 0.034 LSB now.
-- The worst hold slack of the logic, 0.205 ns before and 0.077 ns now, a removal check from the
-  reset synchroniser to the falling-edge flops at the fast corner.
+- Power back to back, 90.53, 76.08 and 116.90 uW before and 96.70, 79.80 and 126.64 uW now at
+  tt, ss_cold and ff_hot, and the energy of a conversion from idle 116.2 and now 127.3 pJ at tt.
+  The drawn drivers and comparator add 1.83 pF and 0.44 pF of wiring, which switches every
+  conversion.
+- The decision time at ss_cold, 0.77 ns before and 1.61 ns now. The preamp's outputs carry 36 fF
+  of drawn wiring each, against 5 fF estimated, so its pole falls from 211 to 292 MHz to 112 to
+  149 MHz over the crossings (note on corner crossings and mismatch). The comparator noise of the
+  model falls with that band, from 205, 178 and 240 uV to 153, 135 and 176 uV, and the worst
+  SNDR rises from 60.03, 60.28 and 59.89 dB to 60.29, 60.39 and 60.09 dB.
+- The comparator's offsets over the SNDR samples, -2.96 to +1.63 mV before at tt and -1.71 to
+  +4.50 mV now. The drawn comparator has one device a finger, and the kit draws mismatch in the
+  order of the devices, so each sample draws other values. The DNL and INL of the worst of 20
+  samples moved from 0.151 and 0.132 LSB to 0.159 and 0.141 LSB, and the weights DNL of
+  `cdac_weights` from 0.0435, 0.0364 and 0.0506 to 0.0586, 0.0407 and 0.0682 LSB, with the
+  drivers' output wiring and the comparator's input pair on the top plates.
+- The sampler's SFDR, 111.36, 108.14 and 110.83 dB before and 108.18, 109.22 and 112.13 dB now.
+- `bp<0>` against VINP, 0.035, 0.045 and 0.034 LSB before and 0.041, 0.035 and 0.040 LSB now.
 
 Every bench reaches the macro through the board fixture of `benches/fixture.spice`. The supply
 and references come through 0.2 ohm and 2 nH a pin, and the inputs and the clock through 50 ohm,
@@ -138,71 +151,59 @@ error is printed as the accuracy case.
 ### CI time
 
 `.ci/run` prints the wall and CPU time of `make test`, each measured inside its own subshell. In
-the run above `make test` took 1607 s (26 minutes) on this machine's 8 cores and 10127 s (168
-minutes) of CPU, against 1574 s and 10307 s in the run of 5279942 before the modes. The README's
-`make` ran in a fresh clone beside it, passed, printed the eight codes and took 220 s of CPU. The
-small configurations ran beside the macro's, one core each. The macro's rows took 1320 s and its
-four faults 283 s after them. A second whole run of `.ci/run` on a clean clone of 3215c47, whose
-changes after c0c3e33 touch only documents, a schematic's text label and the reset test's loop,
-passed with `make test` in 1344 s (22 minutes) and 8906 s (148 minutes) of CPU, with every row
-figure of its report equal to the run above to the digits printed here, and the accepted point
-counts of `convert`, `ripple200`, `sampler` and `wake` equal; the difference in time is the
-spread between runs of one tree on this machine.
+the run above `make test` took 5639 s (93 minutes) on this machine's 8 cores and 29267 s (487
+minutes) of CPU, against 1607 s and 10127 s in the run of c0c3e33 before the comparator and the
+drivers were drawn. The README's `make` ran in a fresh clone beside it, passed, printed the eight
+codes and took 585 s of CPU. That misses both the 30-minute aim and the 49 minutes allowed with
+the whole core extracted, and the case stands in the pending list. The whole run stays within
+CI's hard limit of 120 minutes.
 
-The modes added the benches `powerdown` and `wake` and the fault `aen_after_first_compare`, 17
-CPU minutes in all. The other benches took less than in the run before (`sndr` 28.4 against 31.9
-minutes, `model` 11.5 against 15.0), within the spread between runs of one tree on this machine,
-so the total stayed where it was.
+Two causes add up:
+
+- Every finger of the drawn drivers and comparator is a device of its own in the extracted
+  netlists, 644 against 384 in the drivers' schematic and 93 against 48 in the comparator's,
+  and the extraction adds 3,793 capacitors against 1,097. The quiet conversions at tt take the
+  same points as before (27,664 against 28,389 accepted) and 1.87 times the CPU (439 against
+  235 s, commits 843d8a9 and d5ea19e run side by side). Under CI's full load each `convert` and
+  `ripple200` deck took 22 to 25 minutes, against 8.
+- The faults run after the rows, and a fault reruns its row one corner after the other. The
+  three `wake` decks of `aen_after_first_compare` took 33 minutes of the run's tail, 10 to 21
+  minutes each.
 
 The table gives each bench's run folders, from the start and end times of their logs
 (`tclsh scripts/run_minutes.tcl build/signoff` in the run's clone). Under the full load of the
-run a run's wall time is a little over its CPU time, so the table adds up to 175 minutes against
-the 168 that `.ci/run` measured.
+run a run's wall time is a little over its CPU time, so the table adds up to 559 minutes against
+the 487 that `.ci/run` measured.
 
 | bench or fault | run folders | minutes, all runs | longest run folder | accepted points, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| `sndr` | 30 | 28.4 | 1.4 | |
-| `convert` | 3 | 22.9 | 7.9 | 60,336 / 59,291 / 60,428 |
-| `ripple200` | 3 | 22.5 | 7.7 | 60,310 / 59,361 / 60,437 |
-| `sampler` | 3 | 19.6 | 7.3 | 50,892 / 53,559 / 48,044 |
-| `ripplephase` | 3 | 17.1 | 5.8 | 49,921 / 48,945 / 49,936 |
-| `sampler_ripple` | 3 | 14.9 | 5.3 | 54,193 / 58,194 / 52,255 |
-| `model` | 3 | 11.5 | 4.0 | |
-| fault `c8_unit_in_c7` (20 `linearity` samples) | 23 | 8.3 | 0.5 | |
-| `linearity` | 20 | 7.3 | 0.4 | |
-| fault `aen_after_first_compare` (`wake` at three corners) | 6 | 6.9 | 2.5 | |
-| `wake` | 3 | 6.7 | 2.4 | 22,498 / 21,719 / 22,048 |
-| `powerdown` | 3 | 3.5 | 1.3 | 10,270 / 9,853 / 9,974 |
-| `flow` | 1 | 2.0 | 2.0 | |
-| `signoff/frontend.toml`, whole, faults included | | 2.3 | 0.4 | |
-| `signoff/carray.toml`, whole, fault included | | 0.5 | 0.2 | |
-| `cdacweights`, `comparator`, `logic`, faults `c1_reversed` and `aen_with_den` | 9 | 0.6 | 0.1 | |
+| `ripple200` | 3 | 72.2 | 24.4 | 58,943 / 58,980 / 59,544 |
+| `convert` | 3 | 70.9 | 24.6 | 58,876 / 58,919 / 59,399 |
+| `sampler` | 3 | 66.0 | 24.1 | 48,793 / 52,465 / 47,628 |
+| fault `aen_after_first_compare` (`wake` at three corners) | 8 | 53.4 | 20.9 | |
+| `sndr` | 30 | 53.1 | 2.4 | |
+| `ripplephase` | 3 | 50.5 | 17.3 | 48,430 / 48,552 / 49,090 |
+| `sampler_ripple` | 3 | 39.9 | 14.1 | 53,420 / 58,833 / 52,669 |
+| `model` | 3 | 37.3 | 13.0 | |
+| fault `c8_unit_in_c7` (20 `linearity` samples) | 25 | 29.4 | 1.8 | |
+| `wake` | 3 | 29.2 | 9.8 | 22,545 / 22,572 / 22,765 |
+| `powerdown` | 3 | 12.8 | 4.3 | 10,438 / 10,418 / 10,444 |
+| `linearity` | 20 | 12.7 | 0.8 | |
+| `signoff/drivers.toml`, whole, fault included (DRC 11.2, `cdac` 10.8) | | 22.2 | 11.2 | |
+| fault `preamp_finger_narrow` (`comparator_offset` at three corners) | 6 | 2.0 | 0.8 | |
+| `flow` | 1 | 1.6 | 1.6 | |
+| `signoff/frontend.toml`, whole, faults included | | 2.2 | 0.6 | |
+| `signoff/comparator.toml` and `signoff/carray.toml`, whole, fault included | | 1.0 | 0.3 | |
+| `cdacweights`, `comparator`, `comparator_offset`, `logic`, faults `c1_reversed` and `aen_with_den` | 12 | 2.6 | 0.4 | |
 
-In the run of 07c59cd each `convert` and `ripple200` deck took 31 to 33 minutes, each
-`ripplephase` deck 15 to 18, each sampler deck 9 to 19 and the model benches about 79 minutes
-in all, and the fresh clone's `make` ran all 17 conversions of `convert` at tt, about 30 CPU
-minutes. That run had grown from 298 CPU minutes (run of 5faee27, before the arrays were
-drawn) by that clone's `make`, the extraction of both arrays in every bench and the array's own
-configuration. Three changes brought it down:
+The macro's configuration started its rows at 18:37 and ended them about 19:37, one hour, with
+the first nine decks (`convert`, `ripple200`, `sampler`) ending 22 to 25 minutes in. Its faults
+took the last 33 minutes. The small configurations ran beside it, one core each, the drivers'
+for 22 minutes, most of it KLayout's DRC on one thread and the `cdac` bench at ss_cold.
 
-- The fixture. The clock and the logic pins were driven from ideal sources on board ground, so
-  every clock edge rang the die on its bond wires near 14 GHz and three quarters of a
-  conversion's points fell in the 2 ns after each edge. With the pins driven as on the die,
-  `convert` took 75,151 accepted points at ss_cold at a charge tolerance of 1e-15, against
-  161,543 before.
-- The charge tolerance, swept at the three corners from 1e-15 to ngspice's default of 1e-14.
-  6e-15 is the loosest tried that read every code right and takes 60,000 points a deck. The sweep is
-  in the failures log.
-- The count and the schedule. The README's `make` converts the quiet set alone, and the small
-  configurations run beside the macro's.
-
-Each `convert` or `ripple200` deck now takes about 8 minutes under the full load, where the
-longest deck may take 20. The macro's configuration runs its benches in the order of
-their rows, so `ripplephase` and `sampler_ripple`, whose rows are the project's own and come
-after the specification's, started last, 13 to 16 minutes into the run of the macro's
-configuration, and the last `ripplephase` deck ended the rows at 22 minutes. `powerdown` and
-`wake` started 16 to 18 minutes in and ran beside them. The macro's four faults took the last 5
-minutes, most of it the `wake` decks of `aen_after_first_compare`.
+The history of CI's time, from 298 CPU minutes before the arrays were drawn to 425 with them
+(run of 07c59cd), then 168 to 171 after the fixture, tolerance and count changes of finding H1
+(runs of 5279942 and c0c3e33), is in the design review and the failures log.
 
 ## Modes
 
@@ -246,16 +247,15 @@ smpt   ____________--------------______ ... ________--------------__
 eoc    ________________________________ ... ____----________________
 ```
 
-The run of the results above measured the modes on transistors with the extracted front end and
-arrays:
+The run of the results above measured the modes on transistors with the whole core extracted:
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply and reference current in power-down (`powerdown`), uA | 0.031 | 0.006 | 4.18 |
+| supply and reference current in power-down (`powerdown`), uA | 0.033 | 0.009 | 4.18 |
 | worst code error of the two conversions after power-down (`wake`), LSB | 0 | 0 | 0 |
-| power back to back, bias gated (`convert`), uW | 90.53 | 76.08 | 116.90 |
-| energy of a conversion from idle, above idle power (`powerdown`), pJ | 116.2 | 98.1 | 140.0 |
-| mean analog power at 8 kS/s, powered down between conversions (`powerdown`), uW | 0.98 | 0.79 | 9.07 |
+| power back to back, bias gated (`convert`), uW | 96.70 | 79.80 | 126.64 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.2 | 157.5 |
+| mean analog power at 8 kS/s, powered down between conversions (`powerdown`), uW | 1.08 | 0.86 | 9.20 |
 | logic power, back to back and idle with clk running (`flow`, typical Liberty), uW | 107, 86.4 | | |
 
 `powerdown` converts once from reset, with pd raised during the conversion, and averages each
@@ -266,11 +266,12 @@ for 2.19 us and wakes for one conversion, twice, with inputs 1.5 LSB above and b
 (513 and 510). Their first compares decide 2.9 mV on a bias that was off six cycles before, and
 their MSBs differ, so a first compare that never fires reads one of them 2 LSB off whichever
 decision the latch held. A conversion from idle has aen high throughout. Back to back, the bias
-is off for four cycles of sixteen, so a conversion costs 90.5 pJ at tt.
+is off for four cycles of sixteen, so a conversion costs 96.7 pJ at tt.
 
 Gating the bias between back-to-back conversions held every code of `convert`, `ripple200`,
-`ripplephase`, `wake` and the model's transistor run at every corner. It saves 21.7 uW at tt
-against aen held high (112.22 uW, `signoff sim` of `convert_quiet` on commit 7898aef). The bias
+`ripplephase`, `wake` and the model's transistor run at every corner. It saved 21.7 uW at tt
+against aen held high (112.22 uW, `signoff sim` of `convert_quiet` on commit 7898aef, before the
+comparator and drivers were drawn). The bias
 charges the tail's gate in about 25 ns at ss_cold, which is why the wake-up depends on the
 comparator's clock at the first compare rather than on how early aen rises (failures log).
 
@@ -289,13 +290,14 @@ at the level its driver selects. At every rising edge while aen is high the comp
 rising edge while the core is powered, so that a seed gives the same draws whether or not the
 bias is gated.
 
-Each sample measures the parameters in one ngspice start, on the extracted front end and the
-schematic blocks at the corner and seed (`scripts/model.tcl`, decks in `benches/`):
+Each sample measures the parameters in one ngspice start, on the extracted core at the corner and
+seed (`scripts/model.tcl`, decks in `benches/`). The preamp's noise and supply slope come from the
+schematic preamp with the drawn comparator's output wiring as its load:
 
 | parameter | measured by |
 |---|---|
 | group capacitances `C_k` | the `cdacweights` circuit and its `.ac` loop, as that bench runs them |
-| top-plate totals, hence the parasitic | `.ac` from each hold source with the drivers holding |
+| top-plate totals, hence the parasitic | `.ac` from each hold source with the drivers holding and the comparator's input on the plates |
 | sampled noise | kT/C of each side's total at the corner's temperature |
 | switch lag `tau` and its supply slope | a 10 mV input step while tracking at five levels and one higher supply; the area between pin and bottom plate, weighted by group |
 | comparator noise (estimate) | the preamp's `.noise`, referred to its input |
@@ -407,21 +409,116 @@ tolerance on capacitance, which is why the planted slip moves a small group. The
 configuration places both arrays extracted in every bench, with the routes outside them
 estimated in `spice/wires_cdac.spice`.
 
+## Drawn comparator
+
+`layout/comparator.tcl` draws the bias, the preamp and the latch as one cell, `comparator`, 64.0
+x 144.8 um. The top plates enter at its left and right edges (inp and inn), clk, aen, q and qb
+leave at its top edge, and the cell is mirrored about one vertical centre line from the input
+pair up to the output buffers.
+
+- The preamp's input pair is drawn in two rows, B A A B under A B B A with a dummy at each end of
+  each row, so M1 and M2 share one centroid. The upper row is the lower one turned by 180
+  degrees, and the two rows sit 0.35 um apart sideways so that their gate wires cannot meet. The
+  tail is two equal rows of seven fingers between dummies, below the pair.
+- The two load resistors sit side by side between dummies, with the 16 segments of the bias
+  resistor beside them, eight a side. The schematic splits the bias resistor into the same 16
+  segments of 19.1 um, since the heads of each segment add about 1 kohm in the kit's model.
+- The StrongARM's input pair, its cross-coupled pairs and its reset devices are mirrored about the
+  centre line, with the inverters, the SR latch and the output buffers above them, and the clock
+  buffer and the bias switches at the top.
+- Every differential net is routed as the mirror image of its partner. Nets that cross change
+  tracks at the centre line, and the two input channels take track orders that are each other's
+  image turned by 180 degrees.
+- q, qb, clk and the latch's internal clocks stay more than 60 um from inp and inn, with vss
+  tracks between. The extraction holds no capacitance from any of them to an input, and inp and
+  inn each carry 12.26 fF, 7.13 fF of it to vss.
+
+![Comparator layout, metal and devices](doc/comparator_layout.png)
+
+`signoff/comparator.toml` signs the cell off on its own: DRC, LVS, capacitance-only extraction and
+the specification's decision time at 0.98 mV, 1.7 V and -20 C (bench `comparator`, on the drawn
+arrays). The macro's configuration adds a project row on the drawn offset,
+`comparator_offset_drawn`: the offset bench on nominal devices, so that the figure is the layout's
+asymmetry alone, within 0.5 mV (0.25 LSB) at every corner. The planted fault `preamp_finger_narrow`
+draws one finger of M1 at 11 um instead of 13 um in the layout script and the schematic together, so
+LVS still matches, and the offset row must catch it at every corner. The figures below are
+extracted, from the CI run that the results quote.
+
+| check or row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic | no error | 0 errors | | |
+| LVS | match | 63 devices and 8 ports match | | |
+| area | | 9264 um2 (64.0 x 144.8 um) | | |
+| wiring capacitance | | 439 fF | | |
+| comparator_decision | <= 8 ns | - | 1.61 ns | - |
+| comparator_offset_drawn (macro's configuration) | within +-0.5 mV | -0.088 mV | -0.068 mV | -0.127 mV |
+| comparator_offset_drawn, fault `preamp_finger_narrow` | fails | -1.77 mV | -1.57 mV | -2.02 mV |
+
+On the schematic the decision bench reads 0.77 ns at ss_cold and the offset bench within 0.010 mV
+of zero. The drawn wiring on the preamp's outputs slows the decision, and the offset of -0.07 to
+-0.13 mV is what the layout's residual asymmetry leaves. Over 20 mismatch samples the drawn
+comparator's offset has a sigma of 2.03 mV at tt against 1.51 mV for the schematic (note on
+corner crossings and mismatch).
+
+
+## Drawn drivers
+
+`layout/drivers.tcl` draws the 32 bpdrv and the two c1drv of both arrays in one row, `drivers`,
+233.6 x 24.8 um. One 5.4 um bpdrv tile is placed 32 times and one 28.4 um c1drv tile twice. The P
+side's 17 drivers sit under the P array, and the N side's are their mirror image under the N
+array, with groups 16 and 15 at the outer ends and the two c1drv in the middle.
+
+- The outputs leave on metal 2 at the top edge, toward the arrays' collectors, and the control
+  inputs on metal 3 at the bottom edge. The P side's small groups end about 90 um from their
+  collectors, a route of the level above.
+- den and every rail run along the row on metal 4. The references are fed at both ends of the
+  row, next to the MSB drivers. With both C9 halves on one rail at once and the drivers' fastest
+  time constant, 0.5 ns, the peak is 4.8 mA, and over the 12.8 um from the feed to the far edge of
+  group 15 VREFN (4.3 um wide) drops 0.80 mV and VREFP (4.8 um) 0.72 mV at metal 4's high-corner
+  sheet resistance of 56 mohm. Extraction is capacitance only, so this is a hand calculation.
+- Each tile has its logic's well at the bottom and the output stack's at the top, with a substrate
+  tap between the logic and the NMOS stack.
+- The outputs carry about 12 fF of wiring each, nearly all to the stack's own nodes and the rails.
+  P and N outputs of one group match, and the largest coupling between two outputs is 0.026 fF.
+
+![Drivers layout, metal and devices](doc/drivers_layout.png)
+
+`signoff/drivers.toml` signs the row off on its own: DRC, LVS, capacitance-only extraction and one
+row, `msb_settling`, the differential error of the C9 step 25 ns after the decision at ss_cold
+(bench `cdac`, both C9 halves moved by their drivers into the drawn arrays), within 0.25 LSB. The
+planted fault `drivers_output_swap` exchanges the outputs of the P side's two C8 drivers in the
+layout script, and LVS must catch it. The figures below are extracted, from the CI run that the
+results quote.
+
+| check or row | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| DRC, KLayout deck and Magic | no error | 0 errors | | |
+| LVS | match | 384 devices and 74 ports match | | |
+| area | | 5782 um2 (233.6 x 24.8 um) | | |
+| wiring capacitance | | 1831 fF | | |
+| msb_settling | within +-0.25 LSB | - | 0.0046 LSB | - |
+| LVS, fault `drivers_output_swap` | fails | the two drivers' devices are wired differently | | |
+
+With the drivers and the arrays on the schematic the same bench read 0.0031 LSB at ss_cold. The
+drawn drivers and arrays slow the time constant of a 128-unit group pulled to VREFP to 1.78 ns at
+worst over the crossings, against 1.00 ns before, within the 3 ns budget.
+
+
 ## Building and testing
 
 `make` netlists the xschem cells, builds the SAR logic with Verilator for ngspice's d_cosim, draws
 the layouts and converts the eight quiet inputs at tt, printing their codes. That bench,
 `convert_quiet`, is listed in the macro's configuration, and since no row reads it the macro's
-sign-off does not run it. `make logic` runs the logic's
-self-checking bench and reset test in Icarus, `make flow` the stock OpenROAD flow on sar_ctrl,
-and `make plots` draws the datasheet's curves from the last `signoff run` of the macro.
-`make layout` draws the front end and the CDAC array with Magic into `build/layout/` (both
-scripts source the geometry procedures of `layout/geometry.tcl`), and
-`make layout-png` renders them with KLayout (the two layout pictures in `doc/` are its output). `make test`
-runs the unit tests of the measurement scripts (tcltest), draws the layout and then runs
-`signoff run` on each configuration in `signoff/`, the front end's and the array's on one core
-each beside the macro's. It fails if any of them fails. `make crossings` and `make mismatch` run the
-configurations in `corners/`. CI leaves them out because they take 13 and 82 CPU minutes, and the
+sign-off does not run it. `make logic` runs the logic's self-checking bench and reset test in
+Icarus, `make flow` the stock OpenROAD flow on sar_ctrl, and `make plots` draws the datasheet's
+curves from the last `signoff run` of the macro. `make layout` draws the front end, the CDAC array,
+the comparator and the drivers with Magic into `build/layout/` (the scripts share the procedures of
+`layout/geometry.tcl` and `layout/devices.tcl`), and `make layout-png` renders them with KLayout
+(the four layout pictures in `doc/` are its output). `make test` runs the unit tests of the
+measurement scripts (tcltest), draws the layout and then runs `signoff run` on each configuration in
+`signoff/`, the front end's, the array's, the comparator's and the drivers' on one core each beside
+the macro's. It fails if any of them fails. `make crossings` and `make mismatch` run the
+configurations in `corners/`. CI leaves them out because they take 47 and 106 CPU minutes, and the
 note "Corner crossings and mismatch" records their figures.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
@@ -437,14 +534,14 @@ is listed in `signoff/pending`, which CI prints.
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells: bootsw, topsw, carray, bpdrv, c1drv, bias, preamp, latch |
-| `layout/` | the Magic scripts that draw the front end and the CDAC array, and their geometry procedures |
-| `spice/` | levels above: frontend, cdac, comparator, decoupling, apusar, and the wire estimates |
+| `layout/` | the Magic scripts that draw the front end, the CDAC array, the comparator and the drivers, and their shared procedures |
+| `spice/` | levels above: frontend, cdac, drivers, comparator, decoupling, apusar, and the wire estimates between the drawn cells |
 | `rtl/` | `sar_ctrl.sv` and its d_cosim wrapper `sar_cosim.sv` |
 | `model/` | the real-number model, `apusar_model.sv`, around sar_ctrl |
 | `flow/` | OpenROAD flow configuration and constraints of sar_ctrl on sky130hd |
 | `benches/` | ngspice testbenches, the shared board fixture, and the SystemVerilog benches of the model and the logic |
 | `scripts/` | measurement code (code errors, SFDR, CDAC weights), the model's benches, the logic bench and flow scripts, the plots and the minutes of a sign-off run |
 | `tests/` | tcltest cases for the measurement code, and the planted faults |
-| `signoff/` | the configurations of the macro, the front end and the array, the locked limits and the open items |
+| `signoff/` | the configurations of the macro, the front end, the array, the comparator and the drivers, the locked limits and the open items |
 | `corners/` | crossing and mismatch configurations, run outside CI |
 | `doc/` | datasheet, design review table, design failures, corner crossings and mismatch, and the plots |

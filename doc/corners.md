@@ -12,11 +12,107 @@ mismatch samples. Neither run is part of CI.
 | `make mismatch` | `signoff run corners/mismatch.toml -j 3` | mismatch samples at tt, ss_cold and ff_hot |
 
 Every figure below comes from ngspice on transistor netlists with the kit's combined library (its
-MIM unit has a mismatch sigma of 0.235 % for 2 x 2 um). The front end is extracted from its
-layout (capacitance only) wherever a bench instantiates it, and every other block is schematic
-with estimated wire loads. The `-j 3` keeps each run to three cores.
+MIM unit has a mismatch sigma of 0.235 % for 2 x 2 um). The `-j 3` keeps each run to three cores.
+The first section is the latest run of both targets, with the whole core extracted from its
+layouts (capacitance only): front end, both arrays, drivers and comparator. The sections after it
+are the earlier runs of 2026-12-24, with the front end extracted and every other block schematic
+with estimated wire loads.
 
-## Crossings
+## The extracted core
+
+Both targets ran side by side on the sources of commit 843d8a9, started at 17:57 UTC on
+2026-12-25. The commits after it up to the CI run that the README quotes change no simulated
+netlist. `make crossings` took 20.6 minutes of wall time and 46.5 CPU minutes, verdict `SIGNOFF
+FAIL` with three rows open and one pending row to remove (below). `make mismatch` took 35.5
+minutes and 106.0 CPU minutes, verdict `SIGNOFF PASS`. The cdac bench now takes 7 to 11 CPU
+minutes a corner with the drawn drivers and arrays, and the sampler about 20 a sample.
+
+Crossings. The preamp bench instantiates the schematic leaves alone, so its outputs now carry
+36 fF each, the wiring of outp and outn in the drawn comparator's extraction, in place of the
+5 fF estimate.
+
+| bench | figure | limit | ss_hot | ff_hot_low | ss_low_rc | ff_high_rc |
+|---|---|---|---|---|---|---|
+| comparator | `t_decide_ns`, extracted | <= 8 ns | 1.593 | 1.157 | 1.593 | 0.911 |
+| preamp | `gain` | >= 6 | 8.03 | 7.71 | 7.72 | 10.81 |
+| preamp | `bw_mhz` | >= 200 MHz | **112.1** | **147.6** | **149.2** | **121.7** |
+| preamp | `noise_in_uv` (.noise estimate) | <= 250 uV | 177.9 | 187.0 | 183.7 | 130.3 |
+| preamp | `current_ua` | <= 60 uA | 41.0 | 49.7 | 53.1 | 43.9 |
+| boost | `boost_ratio`, extracted | >= 0.8 | 0.884 | 0.853 | 0.857 | 0.887 |
+| bootsw | `ron_ohm` | <= 100 ohm | 44.2 | 34.2 | 45.2 | 23.2 |
+| bootsw | `vgs_max_v` | <= 1.95 V | 1.750 | 1.750 | 1.750 | **1.95001** |
+| bootsw | `vgd_max_v` | <= 1.95 V | 1.750 | 1.750 | 1.750 | **1.95001** |
+| cdac | `tau_n_ns`, extracted | <= 3 ns | 1.426 | 0.693 | 1.007 | 0.551 |
+| cdac | `tau_p_ns`, extracted | <= 3 ns | 1.778 | 0.936 | 1.318 | 1.526 |
+| cdac | `c9_err_lsb`, extracted | +-0.25 LSB | 0.0071 | 0.0032 | 0.0066 | 0.0036 |
+| cdac | `c1_err_lsb`, extracted | +-0.25 LSB | 0.0012 | 0.0008 | 0.0010 | 0.0011 |
+| cdacweights | `weight_dnl_lsb`, extracted | <= 0.3 LSB | 0.0912 | 0.0751 | 0.1071 | 0.0426 |
+
+- The preamp's bandwidth misses its 200 MHz budget at every crossing, 112 to 149 MHz against
+  211 to 292 MHz with the estimate. The outputs run the channels of a cell 145 um tall, 24 fF of
+  their 36 fF to vss and 7 fF to the tail. The decision time that the bandwidth serves reads
+  1.59 ns at worst, against 0.80 ns before and 8 ns allowed, and the heavier load cuts the
+  noise to 130 to 187 uV. The row stands in the pending list, with no recorded attempt.
+- The noise at ff, 1.7 V, 85 C with low passives, open before at 254.6 uV, reads 187.0 uV, so
+  its pending row is removed.
+- The drawn drivers and arrays slow the drivers' time constants by up to 1.9 times, to 1.78 ns
+  at worst, and the C9 step still settles to 0.007 LSB in 25 ns.
+- The weights DNL rises from under 0.01 LSB to 0.04 to 0.11 LSB with the drivers' output
+  wiring and the comparator's input pair on the top plates, within the 0.3 LSB row.
+- The bootstrapped switch's stress rows read as before. The bootsw bench holds no drawn cell.
+
+Mismatch. Offsets of the drawn comparator in mV, seeds 1 to 20, beside the schematic
+comparator's sigma and largest magnitude from the run of 2026-12-24:
+
+| sample | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 1 | 1.299 | 1.143 | 1.475 |
+| 2 | 1.104 | 1.045 | 1.260 |
+| 3 | 2.646 | 2.666 | 2.744 |
+| 4 | -1.709 | -1.553 | -1.865 |
+| 5 | -0.635 | -0.576 | -0.791 |
+| 6 | 0.068 | 0.088 | 0.049 |
+| 7 | 4.502 | 4.561 | 4.521 |
+| 8 | 1.885 | 2.021 | 1.807 |
+| 9 | -1.689 | -1.709 | -1.689 |
+| 10 | -0.303 | -0.381 | -0.146 |
+| 11 | -2.021 | -1.807 | -2.275 |
+| 12 | -0.049 | -0.049 | 0.010 |
+| 13 | 1.240 | 1.279 | 1.182 |
+| 14 | 1.553 | 1.396 | 1.768 |
+| 15 | -1.592 | -1.455 | -1.787 |
+| 16 | -2.197 | -2.041 | -2.393 |
+| 17 | 1.846 | 1.826 | 1.982 |
+| 18 | 4.990 | 4.639 | 5.381 |
+| 19 | 0.342 | 0.635 | -0.029 |
+| 20 | 1.787 | 1.846 | 1.729 |
+| mean | 0.653 | 0.679 | 0.646 |
+| sigma, drawn | 2.032 | 1.957 | 2.153 |
+| sigma, schematic (2026-12-24) | 1.511 | 1.433 | 1.660 |
+| largest magnitude, drawn | 4.990 | 4.639 | 5.381 |
+| largest magnitude, schematic | 3.584 | 3.311 | 4.111 |
+
+In LSB the drawn comparator's sigma is 1.04, 1.00 and 1.10 and its largest offset 2.56, 2.38 and
+2.76 LSB. On nominal devices the drawn comparator reads -0.088 mV at tt (row
+`comparator_offset_drawn`). The spread is 35 % wider than the schematic's. Each finger of the
+drawn input pair is its own device with its own draw, which by the kit's area law should give the
+same spread as one four-finger device. The draws follow the order of the devices, which differs
+between the two netlists, and the sigma of 20 samples has a standard error of about 16 %, so the
+difference is two standard errors. It was not run apart further.
+
+The weights over 20 samples at tt imply 0.048 to 0.159 LSB of DNL (sample 20), against 0.017 to
+0.110 LSB before, within the specification's 0.6 LSB in every sample. The quiet sampler over 3
+samples at tt read 108.08, 108.13 and 107.28 dB. The quiet conversions read every code of a
+sample 1 or 2 LSB high:
+
+| run | 512 | 998 | 26 | 767 | 256 | 640 | 133 | 885 | `code_err_lsb` |
+|---|---|---|---|---|---|---|---|---|---|
+| sample 1 | 513 | 1000 | 27 | 768 | 257 | 642 | 134 | 886 | 2 |
+| sample 2 | 513 | 999 | 27 | 768 | 257 | 641 | 134 | 886 | 1 |
+| sample 3 | 513 | 999 | 26 | 768 | 256 | 641 | 133 | 886 | 1 |
+
+
+## Crossings, 2026-12-24
 
 | corner | process | supply | temperature | R and C | what it reaches |
 |---|---|---|---|---|---|
@@ -87,7 +183,7 @@ The sampler's SFDR target of 72 dB at ss hot needs the sampler bench, which take
 minutes a run, so it was not run at the crossings. The front end is seen there through the boost
 and cdacweights benches.
 
-## Comparator offset
+## Comparator offset, 2026-12-24
 
 Bench `comparator_offset` drives the comparator, with its wire loads, from a 0.9 V common mode
 through one carray a side, as the decision-time bench does. The top plates float at their
@@ -145,7 +241,7 @@ and sample 2 from 1.377 to -0.400 mV. A sample of this bench therefore says noth
 comparator inside a conversion deck with the same seed. The model must take a sample's offset
 from a deck that holds the whole circuit of that sample, in the same ngspice start.
 
-## DAC weights, sampler and conversions
+## DAC weights, sampler and conversions, 2026-12-24
 
 These rows ran in the same `make mismatch`, on the extracted front end. The weights over 20
 samples at tt, in LSB:
@@ -261,8 +357,11 @@ before, through the switch's on-resistance in series with the bias resistor.
 |---|---|---|---|
 | `make crossings` | 4 corners x 6 benches | 13.0 | 5.5 min |
 | `make mismatch` | 60 offset, 20 weight, 3 sampler and 3 conversion runs | 82.1 | 27.7 min |
+| `make crossings`, extracted core | 4 corners x 6 benches | 46.5 | 20.6 min |
+| `make mismatch`, extracted core | 60 offset, 20 weight, 3 sampler and 3 conversion runs | 106.0 | 35.5 min |
 
-The CPU goes to the cdac bench at the crossings (126 to 154 s a corner) and, under mismatch, to
-the sampler (777 s a sample), the quiet conversions (396 s a sample) and the offset bench (17 to
-30 s a sample, 22 CPU minutes in all). The CPU minutes of each target include the extraction of
-the front end.
+The first two rows ran alone, the last two side by side. The CPU goes to the cdac bench at the
+crossings (126 to 154 s a corner, and 7 to 11 minutes with the drawn drivers) and, under mismatch,
+to the sampler (777 s a sample), the quiet conversions (396 s a sample) and the offset bench (17 to
+30 s a sample, 22 CPU minutes in all). The CPU minutes of each target include the extraction of the
+front end.

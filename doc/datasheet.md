@@ -100,18 +100,19 @@ eoc    ________________________________ ... ____----________________
 
 ## Performance
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit c0c3e33 on
-2026-12-25 from 14:06 to 14:33 UTC: `signoff run` of `signoff/apusar.toml`,
-`signoff/carray.toml` and `signoff/frontend.toml`, all three SIGNOFF PASS. The corners:
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 0c6aed7 on
+2026-12-25 from 18:36 to 20:10 UTC: `signoff run` of `signoff/apusar.toml`,
+`signoff/carray.toml`, `signoff/comparator.toml`, `signoff/drivers.toml` and
+`signoff/frontend.toml`, all five SIGNOFF PASS. The corners:
 
 - tt is 1.8 V and 27 C.
 - ss_cold is 1.7 V and -20 C with high resistance and capacitance.
 - ff_hot is 1.9 V and 85 C with low resistance and capacitance.
 
-"Extracted" is the drawn front end and both drawn CDAC arrays (capacitance only) with every
-other block schematic and the routes between blocks estimated. "Schematic" has no drawn block.
-"Model" is the real-number model with parameters that the same run measured on the extracted
-cells and schematic blocks at that corner and seed. A dash is a corner that the row does not name.
+"Extracted" is the whole core extracted from its layouts (capacitance only): the front end, both
+CDAC arrays, the drivers and the comparator, with the routes between them estimated. "Schematic"
+has no drawn block. "Model" is the real-number model with parameters that the same run measured
+on the extracted core at that corner and seed. A dash is a corner that the row does not name.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -120,18 +121,21 @@ cells and schematic blocks at that corner and seed. A dash is a corner that the 
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | the same under 200 mVpp | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, 1 MS/s back to back | <= 400 uW | extracted | 90.53 uW | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 111.36 | 108.14 | 110.83 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.93 | 76.66 | 84.27 |
-| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0435 | 0.0364 | 0.0506 |
-| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | schematic | - | 0.77 | - |
+| power | mean power from supply and reference pins, 1 MS/s back to back | <= 400 uW | extracted | 96.70 uW | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.18 | 109.22 | 112.13 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.64 | 84.14 |
+| cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0586 | 0.0407 | 0.0682 |
+| comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | extracted | - | 1.61 | - |
+| comparator_offset_drawn (project) | offset of the drawn comparator on nominal devices, mV | within +-0.5 mV | extracted | -0.088 | -0.068 | -0.127 |
 | boost_ratio (front end) | boosted gate above the input as smpt falls, over VDD | >= 0.8 | extracted | 0.874 | 0.885 | 0.859 |
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.151 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.132 | - | - |
+| comparator_decision (comparator) | the same on the comparator's own configuration, ns | <= 8 ns | extracted | - | 1.61 | - |
+| msb_settling (drivers) | differential error of the C9 step 25 ns after the decision | within +-0.25 LSB | extracted | - | 0.0046 | - |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.159 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.141 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.03 | 60.28 | 59.89 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.03 | 60.28 | 59.89 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.29 | 60.39 | 60.09 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.29 | 60.39 | 60.09 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -139,19 +143,20 @@ cells and schematic blocks at that corner and seed. A dash is a corner that the 
 | logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
 | logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
-| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.031 | - | - |
-| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.031 | 0.006 | 4.18 |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.033 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.033 | 0.009 | 4.18 |
 | wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
-| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 116.2 | - | - |
-| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 0.98 | - | - |
+| conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 127.3 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.08 | - | - |
 
-The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners,
-and its figures stand in the tt column. The four planted faults of the macro's configuration
-were caught in the same run: `c8_unit_in_c7` failed the DNL row (1.042 LSB in sample 12),
-`c1_reversed` and `aen_with_den` the logic bench (565 and 2258 errors), and
-`aen_after_first_compare` the row `wake_conversion` (2 LSB at every corner). The front end's two
-faults failed `boost_ratio` (0.600 to 0.656) and LVS, and the array's via slip failed the
-array's LVS.
+The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners, and
+its figures stand in the tt column. The five planted faults of the macro's configuration were caught
+in the same run: `c8_unit_in_c7` failed the DNL row (1.041 LSB (sample 5)), `c1_reversed` and
+`aen_with_den` the logic bench (565 and 2258 errors), `aen_after_first_compare` the row
+`wake_conversion` (2 LSB at every corner), and `preamp_finger_narrow` the row
+`comparator_offset_drawn` (-1.77, -1.57 and -2.02 mV at tt, ss_cold and ff_hot). The front end's two
+faults failed `boost_ratio` (0.600 to 0.656) and LVS, the array's via slip failed the array's LVS,
+and the drivers' output swap failed the drivers' LVS.
 
 Every code read exactly at every corner, quiet and under 100 and 200 mVpp of ripple. Each
 conversion deck runs its quiet and ripple conversions in one transient, since the cosimulated
@@ -161,9 +166,11 @@ and bond wire and each logic pin through the output resistance of the cell that 
 the die.
 
 The model's noise terms are estimates. The comparator noise is the preamp's `.noise`, integrated
-over its own pole and referred to its input. It is 205, 178 and 240 uV rms at tt, ss_cold and
-ff_hot with nominal devices (bench `model`). The latch behind a gain of about 9 is left out. The sampled noise is kT/C of each side's measured top-plate total,
-40.0, 33.6 and 48.0 uV rms differential at tt, ss_cold and ff_hot. Both are drawn from seeded Gaussians in the model.
+over its own pole and referred to its input, with the drawn comparator's 36 fF of wiring on each
+output. It is 153, 135 and 176 uV rms at tt, ss_cold and ff_hot with nominal devices (bench
+`model`). The latch behind a gain of about 9 is left out. The sampled noise is kT/C of each
+side's measured top-plate total, 39.5, 33.2 and 47.3 uV rms differential at tt, ss_cold and
+ff_hot. Both are drawn from seeded Gaussians in the model.
 
 ## Linearity and the MSB coding
 
@@ -178,8 +185,9 @@ ngspice library of the same kit gives 1.4 %. For 20 samples, the expected worst 
 | 0.235 % (combined library) | 0.117 LSB | 0.075 LSB |
 | 1.4 % (older ngspice library) | 0.696 LSB | 0.444 LSB |
 
-The measured worst is 0.151 LSB with both arrays extracted (0.111 LSB on the schematic arrays in
-the CI run of 5faee27). Binary MSBs meet the 0.6 LSB limit with the combined library's
+The measured worst is 0.159 LSB with the whole core extracted (0.151 LSB with the drivers and
+comparator schematic in the CI run of c0c3e33, and 0.111 LSB on the schematic arrays in the CI
+run of 5faee27). Binary MSBs meet the 0.6 LSB limit with the combined library's
 figure, with margin, so the thermometer decoder and its 7 extra drivers a side are not needed.
 Under the older library's figure the binary array would sit near 0.7 LSB.
 
@@ -187,11 +195,11 @@ Under the older library's figure the binary array would sit near 0.7 LSB.
 
 ## Dynamic performance
 
-The worst SNDR is 59.89 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
-noise is highest. The least at tt and ss_cold is 60.03 and 60.28 dB. Quantisation alone gives
-60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.2 to 1.1 dB
-over the 30 samples. The model run that the
-plot shows is sample 3 at ff_hot, 1024 coherent conversions at 497/1024 MHz.
+The worst SNDR is 60.09 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+noise is highest. The least at tt and ss_cold is 60.29 and 60.39 dB. Quantisation alone gives
+60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.1 to 0.9 dB
+over the 30 samples. The model run that the plot shows is sample 1 at ff_hot, 1024 coherent
+conversions at 497/1024 MHz.
 
 ![Output spectrum at the worst SNDR](plot_spectrum.png)
 
@@ -208,55 +216,60 @@ parasitic, and each later decision halves it. When den falls in c15 the drivers 
 
 The comparator has no offset cancellation, so its input-referred offset is the macro's offset
 error. Offset moves every code of a part alike and leaves DNL, INL and SNDR as they are. The
-specification holds its conversion rows on nominal devices and has no offset row, so the figures
-below gate nothing.
+specification holds its conversion rows on nominal devices and has no offset row, so the spread
+below gates nothing. The project's row `comparator_offset_drawn` holds the drawn comparator's
+offset on nominal devices, the layout's own asymmetry, within 0.5 mV: it reads -0.088, -0.068
+and -0.127 mV at tt, ss_cold and ff_hot.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| offset sigma, 20 mismatch samples | 1.511 mV (0.77 LSB) | 1.433 mV (0.73 LSB) | 1.660 mV (0.85 LSB) |
-| largest offset of the same samples | 3.584 mV (1.84 LSB) | 3.311 mV (1.70 LSB) | 4.111 mV (2.10 LSB) |
-| mean of the same samples | -0.326 mV (-0.17 LSB) | -0.309 mV (-0.16 LSB) | -0.351 mV (-0.18 LSB) |
+| offset of the drawn comparator, nominal devices | -0.088 mV (-0.05 LSB) | -0.068 mV (-0.03 LSB) | -0.127 mV (-0.07 LSB) |
+| offset sigma, 20 mismatch samples, drawn | 2.032 mV (1.04 LSB) | 1.957 mV (1.00 LSB) | 2.153 mV (1.10 LSB) |
+| largest offset of the same samples, drawn | 4.990 mV (2.56 LSB) | 4.639 mV (2.38 LSB) | 5.381 mV (2.76 LSB) |
+| mean of the same samples, drawn | 0.653 mV (0.33 LSB) | 0.679 mV (0.35 LSB) | 0.646 mV (0.33 LSB) |
+| offset sigma, 20 mismatch samples, schematic | 1.511 mV (0.77 LSB) | 1.433 mV (0.73 LSB) | 1.660 mV (0.85 LSB) |
 
-These come from the bench `comparator_offset` (schematic comparator with its wire loads,
-bisection to 19.5 uV) in `make mismatch` on 2026-12-24 at 06:28 UTC, seeds 1 to 20. On nominal
-devices it reads within 0.010 mV of zero. That run came before the bias branch gained its
-power-down devices. The kit draws mismatch in the order of the devices, so the same seeds now
-draw other offsets, and `make mismatch` has not been run again. In the CI run's SNDR samples,
-which measure each sample's offset on its own comparator, it lay between -3.21 and +1.81 mV at
-ff_hot and within that range at the other corners.
+The drawn figures come from the bench `comparator_offset` (bisection to 19.5 uV) on the extracted
+comparator in `make mismatch` on the sources of commit 843d8a9 (2026-12-25, 17:57 UTC), seeds 1
+to 20, and the schematic sigma from the same bench on the schematic comparator on 2026-12-24.
+The CI run's SNDR samples, which measure each sample's offset on the same extracted comparator,
+found the same values for seeds 1 to 10. The drawn spread is 35 % wider. Each finger of the drawn
+input pair is a device of its own with its own draw, which by the kit's area law gives the same
+spread as one four-finger device, and the sigma of 20 samples carries about 16 % of error of its
+own, so the difference is about two standard errors and is not traced further.
 
-The same `make mismatch` run converted the eight stepped inputs on transistors in three samples
-at tt (bench `convert_quiet`). Sample 1 read every code 1 LSB low, sample 3 read every code
-exactly, and sample 2 read every code 3 LSB low. Sample 2 would need +4.9 to +6.8 mV of offset,
-beyond the largest of the 60 offset samples above, and its cause is not traced (see the note on
-corner crossings and mismatch). With the sigma and mean at tt, about 6 % of parts have an offset
-beyond 1.5 LSB and would read a code centre more than 1 LSB off. Offset storage on the preamp's output would remove most of it, at the
-cost of a storage phase in the sixteen cycles; it is a later option and not built.
+The same `make mismatch` converted the eight stepped inputs on transistors in three samples at
+tt (bench `convert_quiet`). Sample 1 read every code 1 or 2 LSB high, and samples 2 and 3 every
+code 1 LSB high, or exact on one code each. With the drawn sigma and mean at tt, about 17 %
+of parts have an offset beyond 1.5 LSB and would read a code centre more than 1 LSB off. Offset
+storage on the preamp's output would remove most of it, at the cost of a storage phase in the
+sixteen cycles; it is a later option and not built.
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s back to back is 90.53 uW on
-transistors with the extracted front end and arrays. The bias and preamp are off for c15, c0, c1
-and c2 of each conversion, where no decision is made. With aen held high through back-to-back
-conversions the same quiet set drew 112.22 uW (`signoff sim` of `convert_quiet` at tt on commit
-7898aef), so the gating saves 21.7 uW, 19 %. By block, at tt:
+Power from the supply and reference pins at tt, 27 C, 1 MS/s back to back is 96.70 uW on
+transistors with the whole core extracted. The bias and preamp are off for c15, c0, c1 and c2 of
+each conversion, where no decision is made. With aen held high through back-to-back conversions
+the same quiet set drew 112.22 uW before the comparator and drivers were drawn (`signoff sim` of
+`convert_quiet` at tt on commit 7898aef, against 90.53 uW gated in the run of c0c3e33), so the
+gating saves about 21.7 uW, 19 %. By block, at tt:
 
 | block | power | source |
 |---|---|---|
 | bias and preamp | 86.9 uW while on (48.27 uA), 65.2 uW for 12 cycles of 16 | bench `preamp`, schematic, `signoff sim` at tt on commit c0c3e33 |
 | latch and its clock buffer | 5.3 uW clocked every cycle (2.92 uA), 4.0 uW for 12 of 16 | bench `comparator`, the same, less the above |
-| drivers, boost, top-plate switches, references, leakage, bias switching | about 21 uW | `convert` power less the comparator |
+| drivers, boost, top-plate switches, references, leakage, bias switching, drawn wiring | about 27 uW | `convert` power less the comparator |
 | SAR logic (sky130hd, routed) | 107 uW back to back, 86.4 uW idle with clk running | flow, typical Liberty, 16 MHz |
 
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
-leaves it out. With it the macro draws about 198 uW back to back, within the 400 uW limit.
+leaves it out. With it the macro draws about 204 uW back to back, within the 400 uW limit.
 
-In power-down the analog core draws only leakage. Its supply and reference pins carry 0.031 uA
-at tt, 0.006 uA at ss_cold and 4.18 uA at ff_hot (bench `powerdown`, 0.5 to 2.5 us after one
+In power-down the analog core draws only leakage. Its supply and reference pins carry 0.033 uA
+at tt, 0.009 uA at ss_cold and 4.18 uA at ff_hot (bench `powerdown`, 0.5 to 2.5 us after one
 conversion, currents at the chip side of each package pin). The budget of 1 uA holds at tt, the
-corner that it names. A conversion from idle or wake-up takes 116.2 pJ above the idle power at tt
-(98.1 and 140.0 pJ at ss_cold and ff_hot), so the core's mean power at 8 kS/s, with power-down
-between conversions, is 0.98 uW (0.79 and 9.07 uW). Back to back a conversion takes 90.5 pJ at
+corner that it names. A conversion from idle or wake-up takes 127.3 pJ above the idle power at tt
+(106.2 and 157.5 pJ at ss_cold and ff_hot), so the core's mean power at 8 kS/s, with power-down
+between conversions, is 1.08 uW (0.86 and 9.20 uW). Back to back a conversion takes 96.7 pJ at
 tt, since the bias is off for four of its cycles.
 
 The logic's idle power of 86.4 uW is its clock tree and the flops' clock pins, with clk
@@ -266,15 +279,27 @@ the synchronisers need to see. A clock gate inside sar_ctrl is not built.
 
 ## Area
 
-The drawn front end (both bootstrapped switches with their boost capacitors and the top-plate
-switches) is 193.7 x 71.2 um, 13786 um2, and each CDAC array is 102.7 x 96.4 um, 9896 um2, so
-the two arrays take 19793 um2 (`signoff run` of `signoff/frontend.toml` and
-`signoff/carray.toml`). The drivers and comparator are not drawn yet. The routed logic has 359 cells with
-3806 um2 of cell area.
+Every leaf of the analog core is drawn. The figures come from the `signoff run` of each cell's
+own configuration in the CI run above (capacitance-only extraction):
+
+| cell | size | area | DRC | LVS | wiring capacitance |
+|---|---|---|---|---|---|
+| frontend (both bootstrapped switches, boost capacitors, top-plate switches) | 193.7 x 71.2 um | 13786 um2 | 0 errors | 80 devices, 43 ports match | 1089 fF |
+| carray (one side, placed twice) | 102.7 x 96.4 um | 9896 um2 | 0 errors | 512 devices, 19 ports match | 2230 fF |
+| comparator (bias, preamp, latch) | 64.0 x 144.8 um | 9264 um2 | 0 errors | 63 devices, 8 ports match | 439 fF |
+| drivers (32 bpdrv, 2 c1drv) | 233.6 x 24.8 um | 5782 um2 | 0 errors | 384 devices, 74 ports match | 1831 fF |
+
+The drawn cells add up to 48,624 um2 with both arrays. The core's assembly with its routes is
+not built, so the core's own area is not known yet. The routed logic has 359 cells with 3806 um2
+of cell area.
 
 ![Front-end layout](frontend_layout.png)
 
 ![CDAC array layout, one side](carray_layout.png)
+
+![Comparator layout](comparator_layout.png)
+
+![Drivers layout](drivers_layout.png)
 
 ## Stability and start-up
 

@@ -316,13 +316,63 @@ to pay for their benches.
   track (20 units against 16), which LVS reports.
 - **The bench's `.csparam` for `vrefn_level` was missing** ("no such variable"). Added.
 
+## Comparator layout
+
+- **Hundreds of DRC errors on the first cut.** The rows turned upside down were stacked from the
+  wrong base line and overlapped their neighbours. Both orientations now take their base from the
+  same rule.
+- **q stayed high at ss_cold on the first routing, an offset above 1 mV** (drawn comparator,
+  nominal devices). Rows packed left to right gave unequal couplings, outr to clki 3.09 fF against
+  outl to clki 1.12 fF, and outp to vbn 3.1 fF. Every differential pair is now routed as mirror
+  images, and the paired columns stay out of the input pair and the latch.
+- **Mirrored columns alone left outl/outr at 3.56 against 2.17 fF to clki, and outp/outn at 37.4
+  against 35.2 fF.** Crossing nets sat on two neighbouring tracks, and outp and outn split over
+  two tracks at the loads. Each crossing pair now changes tracks at the centre line, the two input
+  channels take track orders that are each other's 180 degree image, and outp and outn share one
+  track at the loads. The totals are 35.73 and 35.64 fF, and 16.92 and 16.86 fF.
+- **The drawn bias resistor was 4.5 % high.** It is drawn as 16 segments beside the loads, and
+  each segment's heads add about 1 kohm in the kit's model, which the single 320 um bar of the
+  schematic did not have (333.8 against 319.3 kohm at tt, from a two-line `.op`). The segments are
+  now 19.1 um (319.5 kohm), and the schematic splits R1 into the same 16 segments, so LVS compares
+  like with like and the schematic simulates what is drawn.
+- **The preamp's outputs carry 36 fF of drawn wiring, against 5 fF estimated.** 24 fF of it is to
+  vss along the channels of a 145 um tall cell, and 7 fF to the tail. With that load the preamp
+  bench reads 112 to 148 MHz of bandwidth at the crossings, against its 200 MHz budget. The
+  decision time, which the bandwidth serves, reads 1.6 ns at ss_cold against 8 ns. The case stands
+  in the pending list.
+- **The top-plate route was counted twice.** The array's wire estimate and the comparator's both
+  carried the same 150 to 170 um of metal 4 from the array to the comparator, 20 fF a side each.
+  The comparator's estimate now keeps only clk, q and qb.
+
+## Drivers layout
+
+- **Thousands of width and enclosure errors on the first cut.** The via landings were sized as
+  +-13 internal units, 0.13 um, for a 0.26 um landing. They are now sized in internal units
+  from the rule (52 for 0.26 um).
+- **Gate contacts of one logic column too close.** The PMOS and NMOS contacts of a column broke
+  the licon, li and mcon spacings. They now sit 0.2 um apart with the two poly heads bridged.
+- **Latch-up rule LU.2.** Magic's tap reach does not cross an nwell, and the continuous well of
+  the logic cut the NMOS stack off from the bottom tap. The logic's PMOS now sit at the bottom,
+  with the substrate tap between the logic and the stack, and the stack was raised 0.15 um to
+  clear the tap's spacing from its lowest gate.
+- **LVS counted too many devices.** Each finger's middle node (midp, midn) was a net of its own,
+  so the fingers did not merge into the schematic's multi-finger devices. A metal 2 bar joins
+  midp across the four fingers and midn across the two.
+- **Smaller DRC errors.** Metal notches beside via landings, a c1drv landing 0.12 um from a
+  strip, and the well taps at the row's ends outside their nwell. Each was mended in place.
+- **The drawn core doubles the conversion decks' time.** Every finger of the drawn cells is a
+  device of its own in the extracted netlist, so the drivers hold 644 devices against 384 in the
+  schematic and the comparator 93 against 48, and the extraction adds 3,793 capacitors against
+  1,097. The quiet conversions at tt take the same points (27,664 against 28,389 accepted) and
+  1.87 times the CPU (439 against 235 s, both run side by side on commits 843d8a9 and d5ea19e).
+
 ## Corners and mismatch
 
 - **Preamp noise 254.6 uV at ff, 1.7 V, 85 C with low passives**, against the 250 uV budget
   (bench `preamp`, `.noise` estimate, schematic, `make crossings`). The low poly loads cut the gain
   to 7.75, so the output noise refers to the input less favourably, and the heat adds to it. In
-  the SNDR budget it costs under 0.1 dB. The preamp is unchanged, and the case stands in the
-  pending list.
+  the SNDR budget it costs under 0.1 dB. The preamp was not changed. With the drawn comparator's
+  output wiring on the preamp bench it reads 187.0 uV there, and the case left the pending list.
 - **A mismatch seed draws different devices in different decks.** The kit's mismatch follows the
   order of the devices in the netlist, not their names: one extra NMOS ahead of the comparator
   in a copy of the offset bench moved sample 1 from -0.049 to -3.740 mV. A sample's offset must
