@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 RTL := rtl/sar_ctrl.sv rtl/sar_cosim.sv
 
-.PHONY: all netlists cosim convert logic layout layout-png flow plots test unit signoff crossings mismatch clean
+.PHONY: all netlists cosim convert logic layout pex layout-png flow plots test unit signoff crossings mismatch clean
 
 all: netlists cosim convert
 
@@ -36,7 +36,7 @@ build/cosim/sar_cosim.so: $(RTL)
 
 # TYPICAL CONVERSION
 # The macro's configuration simulates every drawn cell from its layout, so the GDS comes first.
-convert: netlists cosim layout
+convert: netlists cosim layout pex
 	signoff sim signoff/apusar.toml convert_quiet --corner tt
 	@awk '$$1 == "quiet" { printf "conversion %d: ideal %4d, code %4d\n", $$2, $$3, $$4 }' \
 		build/signoff/apusar.sim.convert_quiet/spec/convert_quiet/tt/codes.txt
@@ -58,6 +58,21 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/devices.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 \
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; exit 1; }
+
+# EXTRACTED NETLISTS OF THE MACRO
+# Magic gives every finger of a drawn transistor as a device of its own. With capacitance-only
+# extraction nothing lies between the fingers of one transistor, so the macro's benches take
+# them merged into one device with m set to their count (scripts/merge_fingers.tcl): the same
+# circuit in half the simulation time. signoff matches each merged netlist to its schematic
+# before a run. The cell's own configuration extracts it, as the macro's names these files.
+PEX_CELLS := frontend drivers comparator
+
+pex: $(PEX_CELLS:%=build/pex/%.spice)
+
+build/pex/%.spice: build/layout/%.gds spice/%.spice signoff/%.toml scripts/merge_fingers.tcl $(NETLISTS)
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $* > build/pex/$*.log 2>&1 || { tail -20 build/pex/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
 
 layout-png: build/layout/frontend.png build/layout/carray.png build/layout/comparator.png build/layout/drivers.png
 
@@ -90,7 +105,7 @@ unit:
 SIGNOFF_CORES ?= $(shell nproc)
 SMALL_CONFIGS := $(filter-out signoff/apusar.toml,$(CONFIGS))
 
-signoff: netlists cosim layout
+signoff: netlists cosim layout pex
 	@mkdir -p build/logs
 	@set --; \
 	for config in $(SMALL_CONFIGS); do \

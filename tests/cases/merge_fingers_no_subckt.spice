@@ -1,0 +1,2 @@
+* devices with no .subckt around them
+X0 d g s b sky130_fd_pr__nfet_01v8 ad=0.3 pd=2 as=0.3 ps=2 w=1 l=0.15

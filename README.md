@@ -514,7 +514,10 @@ Icarus, `make flow` the stock OpenROAD flow on sar_ctrl, and `make plots` draws 
 curves from the last `signoff run` of the macro. `make layout` draws the front end, the CDAC array,
 the comparator and the drivers with Magic into `build/layout/` (the scripts share the procedures of
 `layout/geometry.tcl` and `layout/devices.tcl`), and `make layout-png` renders them with KLayout
-(the four layout pictures in `doc/` are its output). `make test` runs the unit tests of the
+(the four layout pictures in `doc/` are its output). `make pex` extracts the front end, the
+comparator and the drivers with `signoff extract`, each from its own small configuration, and
+merges each cell's parallel fingers into one device line with `scripts/merge_fingers.tcl`; the
+benches read those netlists, and the array's, a device a unit, as Magic writes it. `make test` runs the unit tests of the
 measurement scripts (tcltest), draws the layout and then runs `signoff run` on each configuration in
 `signoff/`, the front end's, the array's, the comparator's and the drivers' on one core each beside
 the macro's. It fails if any of them fails. `make crossings` and `make mismatch` run the

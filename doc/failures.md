@@ -365,6 +365,16 @@ to pay for their benches.
   schematic and the comparator 93 against 48, and the extraction adds 3,793 capacitors against
   1,097. The quiet conversions at tt take the same points (27,664 against 28,389 accepted) and
   1.87 times the CPU (439 against 235 s, both run side by side on commits 843d8a9 and d5ea19e).
+  Fix: `make pex` merges the fingers of each extracted cell that share model, size, gate, bulk
+  and drain-source pair into one device line with `mult` and `m`, by `scripts/merge_fingers.tcl`,
+  and the benches read that netlist; the extracted capacitors stay as Magic wrote them. The
+  drivers go from 644 to 384 device lines, the comparator from 93 to 67 and the front end from
+  136 to 81; the array keeps a device a unit, so that every unit draws its own mismatch.
+  `convert_quiet` at tt on the idle machine (`signoff sim`, one run at a time) read the same
+  eight codes from both netlists and took 170 s of CPU on the merged one against 318 s, with
+  27,652 accepted points against 27,664; power read 96.707 against 96.703 uW and the reference
+  error 0.0763 against 0.0760 LSB. The sign-off still checks the merged netlist against the
+  schematic before every bench: a gate swapped in it by hand stopped the bench unmeasured.
 
 ## Corners and mismatch
 
