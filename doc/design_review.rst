@@ -6,9 +6,10 @@ by hand. A second review of the plan added case S1. Each finding below has its f
 severity, the fix or the reason for none, and the test or run that covers it. A later review of
 the first whole circuit added F1 to F8, a review of the built specification added G1 to G9, and a
 review of the drawn array added H1 to H6. "The last whole CI run" is the run that the results
-table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 0c6aed7 on
+table of the README and the datasheet quote, `.ci/run` on a clean clone of commit 23ab42c on
 2026-12-25. Its benches run the whole core extracted from its layouts: the front end, both CDAC
-arrays, the drivers and the comparator, with the routes between them estimated. Figures from
+arrays, the drivers and the comparator, with the routes between them estimated and the parallel
+fingers of the front end, drivers and comparator merged into one device line each. Figures from
 before the layouts are schematic.
 
 .. list-table::
@@ -33,7 +34,7 @@ before the layouts are schematic.
        samples mostly VCM on C1 (0.8 to 1.6 LSB at full scale).
      - costs a row
      - The VCM gate in ``c1drv`` is on only with en high.
-     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.041, 0.035
+     - ``convert`` prints ``bp0_err_lsb``, bp0 against VINP at the sampling instant: 0.041, 0.034
        and 0.040 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R3
      - The ripple reaches the sample through the boost capacitor, which settled DC steps never
@@ -41,7 +42,7 @@ before the layouts are schematic.
      - costs a row
      - The sampler runs again with 100 mVpp ripple at 83/64 MHz; the model's on-resistance gets a
        supply term.
-     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 80.83, 76.64 and 84.14 dB at
+     - Project row ``sampler_sfdr_ripple`` (66 dB at every corner): 80.83, 76.65 and 84.13 dB at
        tt, ss_cold and ff_hot in the last whole CI run, whole core extracted. The planted fault that
        cuts the boost capacitor to a quarter moves that spur too little, so it is aimed at row ``boost_ratio`` of
        the front end's own configuration (the boosted gate drive as smpt falls, extracted), which
@@ -69,7 +70,7 @@ before the layouts are schematic.
      - minor
      - 152 pF of NMOS between VREFP (gate) and VREFN, mostly behind a damping resistor.
      - ``convert`` prints ``ref_err_lsb``, the worst reference error at the compare instants: 0.076,
-       0.082 and 0.074 LSB at tt, ss_cold and ff_hot in the last whole CI run.
+       0.081 and 0.073 LSB at tt, ss_cold and ff_hot in the last whole CI run.
    * - R7
      - A 100 mV supply edge rings the package against an undamped decap and lifts the on-chip VDD
        past 2 V at ff_hot. The classic switch puts VIN + VDD from gate to bulk by construction.
@@ -93,8 +94,8 @@ before the layouts are schematic.
      - minor
      - Budget restated; the preamp stays near 50 uA.
      - Rows ``sndr`` and ``power`` in the last whole CI run: the worst SNDR of 10 mismatch samples
-       is 60.29, 60.39 and 60.09 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
-       with a preamp noise estimate of 153, 135 and 176 uV. Power is 96.70 uW at tt back to back
+       is 60.21, 60.39 and 60.13 dB at tt, ss_cold and ff_hot (model, limit 57 dB, stretch 59 dB),
+       with a preamp noise estimate of 153, 135 and 176 uV. Power is 96.71 uW at tt back to back
        on transistors with the whole core extracted, the bias gated between conversions, and
        the routed logic adds 107 uW (flow).
    * - R9
@@ -111,10 +112,11 @@ before the layouts are schematic.
        whole runs of the first circuit, 22 and 23 minutes after F2, 49 minutes (298 CPU minutes)
        with the model, 65 minutes (425 CPU minutes) with the arrays drawn and single-transient
        conversion decks (run of 07c59cd), after H1 26 minutes (171 CPU minutes) in the run of
-       5279942, with the modes 26 minutes (168 CPU minutes) in the run of c0c3e33, and with the
-       whole core extracted 93 minutes (487 CPU minutes) in the last whole CI run. The
-       aim of 30 minutes and the 49 minutes allowed for the drawn core are missed there, and the
-       case stands in the pending list.
+       5279942, with the modes 26 minutes (168 CPU minutes) in the run of c0c3e33, with the whole
+       core extracted and every finger a device 93 minutes (487 CPU minutes) in a whole run on
+       the sources now in commit 56ebdf8, and with the fingers merged 44 minutes (259 CPU
+       minutes) in the last whole CI run. That is within the 49 minutes allowed for the drawn
+       core; the aim of 30 minutes is missed, and the case stands in the pending list.
    * - S1
      - Ripple edges come every 384.6 ns, 5/13 of a conversion, so with one start phase they fall
        on a 76.9 ns grid and never land just before the last three compares. A transient that
@@ -152,8 +154,9 @@ before the layouts are schematic.
        30-minute aim on 8 cores. With the model and the logic flow a whole CI run took 49 minutes and
        298 CPU minutes, and the run of 07c59cd with the arrays drawn 65 minutes and 425 CPU minutes.
        After H1 the run of 5279942 took 26 minutes and 171 CPU minutes, within the aim, the run of
-       c0c3e33, with the modes, 26 minutes and 168 CPU minutes, and the last whole CI run, with the
-       whole core extracted, 93 minutes and 487 CPU minutes.
+       c0c3e33, with the modes, 26 minutes and 168 CPU minutes. With the whole core extracted a
+       whole run took 93 minutes and 487 CPU minutes with every finger a device, and the last
+       whole CI run, with the fingers merged, 44 minutes and 259 CPU minutes.
    * - F3
      - The kit's combined library gives the MIM unit a sigma of 0.235 %, its older ngspice
        library 1.4 %, which would put the worst DNL of 20 samples near 0.8 LSB.
@@ -161,7 +164,8 @@ before the layouts are schematic.
      - None to the design. The figures name the combined library, which signoff loads.
      - ``make mismatch`` (run of 2026-12-24, schematic with the extracted front end): the worst
        DNL that the weights imply over 20 samples at tt is 0.110 LSB. Row ``dnl`` in the last
-       whole CI run (model, 20 samples at tt, arrays extracted): 0.151 LSB, at code 512 of sample 20. The
+       whole CI run (model, 20 samples at tt, whole core extracted): 0.149 LSB, at code 511 of
+       sample 12. The
        ``linearity`` bench prints beside it the expected worst DNL of 20 samples, 0.117 LSB for
        binary and 0.075 LSB for three thermometer-coded MSBs with the combined library, and
        0.696 and 0.444 LSB with the older library. The datasheet gives both.
@@ -172,9 +176,10 @@ before the layouts are schematic.
        takes it from a second circuit in the same ngspice start.
      - ``make mismatch`` over 20 samples: sigma 1.51, 1.43 and 1.66 mV at tt, ss_cold and ff_hot,
        largest 4.1 mV (schematic, before the bias branch gained its power-down devices), and on the
-       extracted core 2.03, 1.96 and 2.15 mV, largest 5.4 mV (commit 843d8a9). In the last whole
-       CI run the 30 SNDR samples took offsets from -1.87 to +4.56 mV, and row ``sndr`` held at
-       60.09 dB or more.
+       extracted core 2.03, 1.96 and 2.15 mV, largest 5.4 mV (sources now in commit 56ebdf8). In
+       the last whole CI run, with the comparator's fingers merged, one draw a device line, the
+       30 SNDR samples took offsets from -3.29 to +2.02 mV, and row ``sndr`` held at 60.13 dB or
+       more.
    * - F5
      - A weights bench on the CDAC and its estimate alone would miss couplings drawn in the front
        end.
@@ -188,7 +193,7 @@ before the layouts are schematic.
      - minor
      - Segments 0 to 8 are 0.84 um in two fingers, and 9 to 12 have two fingers too.
      - LVS of the drawn front end (80 devices match), and row ``sampler_sfdr`` on the extracted
-       front end: 108.18, 109.22 and 112.13 dB at tt, ss_cold and ff_hot in the last whole CI run.
+       front end: 108.22, 108.66 and 112.08 dB at tt, ss_cold and ff_hot in the last whole CI run.
    * - F7
      - A boost capacitor cut to a quarter moves the 64-sample ripple spur by about 5 dB against
        13 dB of margin, so no row of the macro catches it.
@@ -229,7 +234,7 @@ before the layouts are schematic.
      - The third harmonic came from the C1 bottom plate, which settles to VCM through c1drv's
        VCM gate, and the drawn C1 straps loaded it with 26.7 fF. Empty tracks beside the C1
        straps cut that to 16.8 fF, and c1drv's VCM gate is four times as wide.
-     - Row ``sampler_sfdr`` at every corner, extracted: 108.18, 109.22 and 112.13 dB at tt,
+     - Row ``sampler_sfdr`` at every corner, extracted: 108.22, 108.66 and 112.08 dB at tt,
        ss_cold and ff_hot in the last whole CI run. The trace,
        one parasitic group removed a run, is in the failures log.
    * - G4
@@ -274,7 +279,7 @@ before the layouts are schematic.
        mismatch`` and the 3 LSB sample, and says why no row holds offset.
      - Read against ``make mismatch`` of 2026-12-24 (20 samples at each corner, schematic
        comparator): sigma 0.77, 0.73 and 0.85 LSB, largest 1.84, 1.70 and 2.10 LSB, and against
-       ``make mismatch`` on the extracted core (sources of commit 843d8a9, drawn comparator):
+       ``make mismatch`` on the extracted core (sources now in commit 56ebdf8, drawn comparator):
        sigma 1.04, 1.00 and 1.10 LSB, largest 2.56, 2.38 and 2.76 LSB.
    * - G7
      - The weights bench and the model load the top plates with 20 fF to VSS instead of the
@@ -317,8 +322,9 @@ before the layouts are schematic.
        of ``convert``, ``ripple200``, ``ripplephase`` and the model's transistor run exact at
        every corner. Two earlier runs of the same sources read the same figures and point counts
        in 29 and 31 minutes (179 and 198 CPU minutes). The run of c0c3e33, with the modes, took
-       26 minutes and 168 CPU minutes, and the last whole CI run, with the whole core extracted,
-       93 minutes and 487 CPU minutes, every code again exact. ``convert`` prints the
+       26 minutes and 168 CPU minutes. With the whole core extracted a run took 93 minutes and 487
+       CPU minutes with every finger a device, and the last whole CI run, with the fingers
+       merged, 44 minutes and 259 CPU minutes, every code again exact. ``convert`` prints the
        quiet 998, which ngspice's default tolerance read as 995 at ff_hot, as
        ``accuracy_case_err_lsb``: 0 at every corner. The sweep is in the
        failures log, and the printed figures that moved are in the corner notes with both values.
@@ -350,8 +356,8 @@ before the layouts are schematic.
      - minor
      - ``.ci/run`` takes each command's CPU inside its own subshell, from that subshell's
        ``/proc`` entry once its children have ended.
-     - The last whole CI run: the fresh clone's ``make`` took 585 s of CPU and ``make test``
-       29267 s.
+     - The last whole CI run: the fresh clone's ``make`` took 375 s of CPU and ``make test``
+       15568 s.
    * - H6
      - The array's bottom-plate tracks run on metal 1 under a VSS sheet on metal 2, not under
        metal 3 as the plan asked, since the MIM keep-out leaves no room.

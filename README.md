@@ -24,17 +24,19 @@ while idle.
 
 ## Results
 
-The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 0c6aed7
-(2026-12-25, 18:36 to 20:10 UTC, with `CI=true` and an empty HOME): `signoff run` of
-`signoff/apusar.toml`, `signoff/carray.toml`, `signoff/comparator.toml`, `signoff/drivers.toml`
-and `signoff/frontend.toml`, all five SIGNOFF PASS, their `report.json` and the benches' logs.
-The datasheet quotes the same run. "Extracted" is the whole core extracted from its layouts
-(capacitance only): the front end, both CDAC arrays, the drivers and the comparator, with the
-routes between them estimated. "Schematic" has no drawn block. "Model" is the real-number model
-with the parameters that the same run measured on the extracted core at that corner and seed.
-Corners: tt is 1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with
-low R and C. A dash is a corner that the row does not name. The logic rows name none, and the
-flow times its own slow and fast Liberty corners.
+The figures below come from one whole CI run, `.ci/run` on a clean clone of commit 23ab42c
+(2026-12-25, 22:08 to 22:52 UTC, with `CI=true` and an empty HOME): `signoff run` of
+`signoff/apusar.toml`, `signoff/carray.toml`, `signoff/comparator.toml`, `signoff/drivers.toml` and
+`signoff/frontend.toml`, all five SIGNOFF PASS with the locked limits compared, their `report.json`
+and the benches' logs. The datasheet quotes the same run. "Extracted" is the whole core extracted
+from its layouts (capacitance only): the front end, both CDAC arrays, the drivers and the
+comparator, with the routes between them estimated. The macro's benches read the front end, drivers
+and comparator with the parallel fingers of each device merged into one line (`make pex`), and the
+arrays a device a unit. "Schematic" has no drawn block. "Model" is the real-number model with the
+parameters that the same run measured on the extracted core at that corner and seed. Corners: tt is
+1.8 V, 27 C; ss_cold is 1.7 V, -20 C with high R and C; ff_hot is 1.9 V, 85 C with low R and C. A
+dash is a corner that the row does not name. The logic rows name none, and the flow times its own
+slow and fast Liberty corners.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -43,9 +45,9 @@ flow times its own slow and fast Liberty corners.
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | worst code shift under 200 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, back to back | <= 400 uW | extracted | 96.70 | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.18 | 109.22 | 112.13 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.64 | 84.14 |
+| power | mean power from supply and reference pins, back to back | <= 400 uW | extracted | 96.71 | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.22 | 108.66 | 112.08 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.65 | 84.13 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0586 | 0.0407 | 0.0682 |
 | comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | extracted | - | 1.61 | - |
 | comparator_offset_drawn (project) | offset of the drawn comparator on nominal devices, mV | within +-0.5 mV | extracted | -0.088 | -0.068 | -0.127 |
@@ -53,11 +55,11 @@ flow times its own slow and fast Liberty corners.
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | comparator_decision (comparator) | decision time at 0.98 mV on the comparator's own configuration, ns | <= 8 ns | extracted | - | 1.61 | - |
 | msb_settling (drivers) | differential error of the C9 step 25 ns after the decision | within +-0.25 LSB | extracted | - | 0.0046 | - |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.159 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.141 | - | - |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.149 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.152 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.29 | 60.39 | 60.09 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.29 | 60.39 | 60.09 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.21 | 60.39 | 60.13 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.21 | 60.39 | 60.13 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -65,14 +67,14 @@ flow times its own slow and fast Liberty corners.
 | logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
 | logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
-| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.033 | - | - |
-| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.033 | 0.009 | 4.18 |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.032 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.032 | 0.010 | 4.18 |
 | wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
 | conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 127.3 | - | - |
-| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.08 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.07 | - | - |
 
 All nine planted faults were caught in the same run. `c8_unit_in_c7`, which moves one unit in the
-schematic and the array's layout script together, failed the DNL row at 1.041 LSB (sample 5) with
+schematic and the array's layout script together, failed the DNL row at 1.046 LSB (sample 20) with
 LVS still matching, `preamp_finger_narrow`, which draws one finger of the preamp's input pair 2 um
 narrower in the schematic and the comparator's layout script together, failed the row
 `comparator_offset_drawn` at -1.77, -1.57 and -2.02 mV at tt, ss_cold and ff_hot, `c1_reversed` the
@@ -88,14 +90,14 @@ The same run prints, beside the rows:
 | comparator noise, preamp `.noise` estimate with the drawn output wiring, nominal devices, uV rms | 153 | 135 | 176 |
 | sampled noise, kT/C of the measured top-plate totals, uV rms | 39.5 | 33.2 | 47.3 |
 | switch lag, weighted by group, nominal devices, ps | 203 | 254 | 168 |
-| comparator offset over the 10 SNDR samples, drawn comparator, mV | -1.71 to +4.50 | -1.71 to +4.56 | -1.87 to +4.52 |
-| worst reference error at the compare instants (`convert`, quiet), LSB | 0.076 | 0.082 | 0.074 |
-| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.041 | 0.035 | 0.040 |
+| comparator offset over the 10 SNDR samples, drawn comparator, mV | -2.98 to +1.83 | -2.80 to +1.69 | -3.29 to +2.02 |
+| worst reference error at the compare instants (`convert`, quiet), LSB | 0.076 | 0.081 | 0.073 |
+| `bp<0>` against VINP as smpt falls (`convert`, quiet), LSB | 0.041 | 0.034 | 0.040 |
 | error of the quiet 998, the solver's accuracy case (`convert`), LSB | 0 | 0 | 0 |
-| power at the corner, back to back (`convert`), uW | 96.70 | 79.80 | 126.64 |
-| power in power-down (`powerdown`), uW | 0.057 | 0.012 | 7.94 |
-| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.2 | 157.5 |
-| mean analog power at 8 kS/s with power-down between conversions (`powerdown`), uW | 1.08 | 0.86 | 9.20 |
+| power at the corner, back to back (`convert`), uW | 96.71 | 79.81 | 126.64 |
+| power in power-down (`powerdown`), uW | 0.055 | 0.014 | 7.94 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.1 | 157.6 |
+| mean analog power at 8 kS/s with power-down between conversions (`powerdown`), uW | 1.07 | 0.86 | 9.20 |
 | aen ahead of c0 at the core's pin after power-down (`wake`), ns | 60.8 | 60.7 | 60.7 |
 | peak on-chip VDD - VSS, 100 mVpp ripple run, V | 1.865 | 1.764 | 1.965 |
 | peak on-chip VDD - VSS, 200 mVpp ripple run, V | 1.916 | 1.816 | 2.018 |
@@ -115,26 +117,38 @@ the whole core extracted. The top plates' load in the weights bench and the mode
 extracted comparator instead of 20 fF, the wire estimates keep only the routes between the drawn
 cells (the top-plate route had been counted in both the array's and the comparator's estimate),
 and the bias resistor is split into the 16 segments that are drawn. Every code of every
-conversion deck held at every corner. The printed figures that moved beyond their numerical
-error are these, with both values:
+conversion deck held at every corner. The drawn core had a whole run of its own before its
+fingers were merged (2026-12-25, 18:36 to 20:10 UTC, on the sources now in commit 56ebdf8, with
+every finger a device), which read every code exactly too. The printed figures that moved beyond
+their numerical error are these, with the values of c0c3e33, of that first run (fingers apart)
+and of this one (fingers merged):
 
-- Power back to back, 90.53, 76.08 and 116.90 uW before and 96.70, 79.80 and 126.64 uW now at
-  tt, ss_cold and ff_hot, and the energy of a conversion from idle 116.2 and now 127.3 pJ at tt.
-  The drawn drivers and comparator add 1.83 pF and 0.44 pF of wiring, which switches every
-  conversion.
-- The decision time at ss_cold, 0.77 ns before and 1.61 ns now. The preamp's outputs carry 36 fF
-  of drawn wiring each, against 5 fF estimated, so its pole falls from 211 to 292 MHz to 112 to
-  149 MHz over the crossings (note on corner crossings and mismatch). The comparator noise of the
-  model falls with that band, from 205, 178 and 240 uV to 153, 135 and 176 uV, and the worst
-  SNDR rises from 60.03, 60.28 and 59.89 dB to 60.29, 60.39 and 60.09 dB.
-- The comparator's offsets over the SNDR samples, -2.96 to +1.63 mV before at tt and -1.71 to
-  +4.50 mV now. The drawn comparator has one device a finger, and the kit draws mismatch in the
-  order of the devices, so each sample draws other values. The DNL and INL of the worst of 20
-  samples moved from 0.151 and 0.132 LSB to 0.159 and 0.141 LSB, and the weights DNL of
-  `cdac_weights` from 0.0435, 0.0364 and 0.0506 to 0.0586, 0.0407 and 0.0682 LSB, with the
-  drivers' output wiring and the comparator's input pair on the top plates.
-- The sampler's SFDR, 111.36, 108.14 and 110.83 dB before and 108.18, 109.22 and 112.13 dB now.
-- `bp<0>` against VINP, 0.035, 0.045 and 0.034 LSB before and 0.041, 0.035 and 0.040 LSB now.
+- Power back to back, 90.53, 76.08 and 116.90 uW at tt, ss_cold and ff_hot before, and 96.70,
+  79.80 and 126.64 uW with the core drawn (96.71, 79.81 and 126.64 uW merged); the energy of a
+  conversion from idle, 116.2 and then 127.3 pJ at tt. The drawn drivers and comparator add
+  1.83 pF and 0.44 pF of wiring, which switches every conversion.
+- The decision time at ss_cold, 0.77 ns before and 1.61 ns drawn. The preamp's outputs carry
+  36 fF of drawn wiring each, against 5 fF estimated, so its pole falls from 211 to 292 MHz to
+  112 to 149 MHz over the crossings (note on corner crossings and mismatch). The comparator noise
+  of the model falls with that band, from 205, 178 and 240 uV to 153, 135 and 176 uV, and the
+  worst SNDR rises from 60.03, 60.28 and 59.89 dB to 60.29, 60.39 and 60.09 dB (60.21, 60.39 and
+  60.13 dB merged).
+- The comparator's offsets over the SNDR samples at tt, -2.96 to +1.63 mV before, -1.71 to
+  +4.50 mV with the fingers apart and -2.98 to +1.83 mV merged. The kit draws mismatch in the
+  order of the devices, one value a device line, so every change in the device lines draws
+  other values for the same seed; a merged line of N fingers has the threshold spread of their
+  mean. The DNL and INL of the worst of 20 samples moved from 0.151 and 0.132 LSB to 0.159 and
+  0.141 LSB and then to 0.149 and 0.152 LSB, and the weights DNL of `cdac_weights` from 0.0435,
+  0.0364 and 0.0506 to 0.0586, 0.0407 and 0.0682 LSB (the same merged), with the drivers' output
+  wiring and the comparator's input pair on the top plates.
+- The sampler's SFDR, 111.36, 108.14 and 110.83 dB before, 108.18, 109.22 and 112.13 dB with the
+  fingers apart and 108.22, 108.66 and 112.08 dB merged.
+- `bp<0>` against VINP, 0.035, 0.045 and 0.034 LSB before and 0.041, 0.035 and 0.040 LSB drawn
+  (0.041, 0.034 and 0.040 LSB merged).
+- Between the two drawn runs alone: the power in power-down, 0.057, 0.012 and 7.94 uW apart and
+  0.055, 0.014 and 7.94 uW merged, the reference error 0.082 and 0.074 LSB apart and 0.081 and
+  0.073 LSB merged at ss_cold and ff_hot, and the power at 8 kS/s at tt 1.08 and 1.07 uW. The
+  `convert` deck took 58,876 and 58,894 accepted points at tt.
 
 Every bench reaches the macro through the board fixture of `benches/fixture.spice`. The supply
 and references come through 0.2 ohm and 2 nH a pin, and the inputs and the clock through 50 ohm,
@@ -151,55 +165,53 @@ error is printed as the accuracy case.
 ### CI time
 
 `.ci/run` prints the wall and CPU time of `make test`, each measured inside its own subshell. In
-the run above `make test` took 5639 s (93 minutes) on this machine's 8 cores and 29267 s (487
-minutes) of CPU, against 1607 s and 10127 s in the run of c0c3e33 before the comparator and the
-drivers were drawn. The README's `make` ran in a fresh clone beside it, passed, printed the eight
-codes and took 585 s of CPU. That misses both the 30-minute aim and the 49 minutes allowed with
-the whole core extracted, and the case stands in the pending list. The whole run stays within
-CI's hard limit of 120 minutes.
+the run above `make test` took 2621 s (43.7 minutes) on this machine's 8 cores and 15568 s (259
+minutes) of CPU, against 5639 s and 29267 s (93 and 487 minutes) in the first whole run of the
+drawn core, with each finger a device, and 1607 s and 10127 s in the run of c0c3e33 before the
+comparator and the drivers were drawn. The README's `make` ran in a fresh clone beside it,
+passed, printed the eight codes and took 375 s of CPU. That is within the 49 minutes allowed with
+the whole core extracted and misses the 30-minute aim, which stands in the pending list. The
+whole run stays within CI's hard limit of 120 minutes.
 
-Two causes add up:
+What merged fingers bought: every finger of the drawn drivers and comparator was a device of its
+own in Magic's netlists, 644 lines against 384 in the drivers' schematic and 93 against 48 in the
+comparator's, and the conversion decks took 22 to 25 minutes each under CI's full load.
+`make pex` now merges the parallel fingers of each extracted cell into one device line (failures
+log, drivers layout), and each `convert` and `ripple200` deck took 14.8 to 15.8 minutes. The
+extracted capacitors stay as Magic wrote them, and the sign-off checks the merged netlists
+against the schematics before each bench.
 
-- Every finger of the drawn drivers and comparator is a device of its own in the extracted
-  netlists, 644 against 384 in the drivers' schematic and 93 against 48 in the comparator's,
-  and the extraction adds 3,793 capacitors against 1,097. The quiet conversions at tt take the
-  same points as before (27,664 against 28,389 accepted) and 1.87 times the CPU (439 against
-  235 s, commits 843d8a9 and d5ea19e run side by side). Under CI's full load each `convert` and
-  `ripple200` deck took 22 to 25 minutes, against 8.
-- The faults run after the rows, and a fault reruns its row one corner after the other. The
-  three `wake` decks of `aen_after_first_compare` took 33 minutes of the run's tail, 10 to 21
-  minutes each.
+What is left above 30 minutes: the macro's rows ended 33 minutes after `make test` started, with
+the first nine decks (`convert`, `ripple200`, `sampler`) ending 15 to 24 minutes in, and the
+faults took the last 10. A fault reruns its row one corner after the other, so the three `wake`
+decks of `aen_after_first_compare` ran one at a time for 3.3 minutes each, on a machine that was
+otherwise idle. The small configurations ran beside the macro's, one core each; the drivers' took
+14 minutes, most of it its `cdac` bench at ss_cold.
 
 The table gives each bench's run folders, from the start and end times of their logs
 (`tclsh scripts/run_minutes.tcl build/signoff` in the run's clone). Under the full load of the
-run a run's wall time is a little over its CPU time, so the table adds up to 559 minutes against
-the 487 that `.ci/run` measured.
+run a run's wall time is a little over its CPU time, so the table adds up to 310 minutes against
+the 259 that `.ci/run` measured.
 
 | bench or fault | run folders | minutes, all runs | longest run folder | accepted points, tt / ss_cold / ff_hot |
 |---|---|---|---|---|
-| `ripple200` | 3 | 72.2 | 24.4 | 58,943 / 58,980 / 59,544 |
-| `convert` | 3 | 70.9 | 24.6 | 58,876 / 58,919 / 59,399 |
-| `sampler` | 3 | 66.0 | 24.1 | 48,793 / 52,465 / 47,628 |
-| fault `aen_after_first_compare` (`wake` at three corners) | 8 | 53.4 | 20.9 | |
-| `sndr` | 30 | 53.1 | 2.4 | |
-| `ripplephase` | 3 | 50.5 | 17.3 | 48,430 / 48,552 / 49,090 |
-| `sampler_ripple` | 3 | 39.9 | 14.1 | 53,420 / 58,833 / 52,669 |
-| `model` | 3 | 37.3 | 13.0 | |
-| fault `c8_unit_in_c7` (20 `linearity` samples) | 25 | 29.4 | 1.8 | |
-| `wake` | 3 | 29.2 | 9.8 | 22,545 / 22,572 / 22,765 |
-| `powerdown` | 3 | 12.8 | 4.3 | 10,438 / 10,418 / 10,444 |
-| `linearity` | 20 | 12.7 | 0.8 | |
-| `signoff/drivers.toml`, whole, fault included (DRC 11.2, `cdac` 10.8) | | 22.2 | 11.2 | |
-| fault `preamp_finger_narrow` (`comparator_offset` at three corners) | 6 | 2.0 | 0.8 | |
-| `flow` | 1 | 1.6 | 1.6 | |
-| `signoff/frontend.toml`, whole, faults included | | 2.2 | 0.6 | |
-| `signoff/comparator.toml` and `signoff/carray.toml`, whole, fault included | | 1.0 | 0.3 | |
-| `cdacweights`, `comparator`, `comparator_offset`, `logic`, faults `c1_reversed` and `aen_with_den` | 12 | 2.6 | 0.4 | |
-
-The macro's configuration started its rows at 18:37 and ended them about 19:37, one hour, with
-the first nine decks (`convert`, `ripple200`, `sampler`) ending 22 to 25 minutes in. Its faults
-took the last 33 minutes. The small configurations ran beside it, one core each, the drivers'
-for 22 minutes, most of it KLayout's DRC on one thread and the `cdac` bench at ss_cold.
+| `ripple200` | 3 | 45.9 | 15.8 | 58,903 / 58,825 / 59,498 |
+| `convert` | 3 | 45.4 | 15.4 | 58,894 / 58,978 / 59,311 |
+| `sndr` | 30 | 42.7 | 1.9 | |
+| `sampler` | 3 | 40.2 | 15.8 | 48,629 / 52,533 / 47,703 |
+| fault `c8_unit_in_c7` (20 `linearity` samples) | 28 | 19.4 | 1.2 | |
+| `ripplephase` | 3 | 19.0 | 6.7 | 48,446 / 48,656 / 49,025 |
+| fault `aen_after_first_compare` (`wake` at three corners) | 11 | 17.1 | 6.8 | |
+| `sampler_ripple` | 3 | 16.6 | 5.7 | 53,179 / 58,360 / 52,219 |
+| `model` | 3 | 15.1 | 5.4 | |
+| `signoff/drivers.toml`, `cdac` bench | 1 | 13.9 | 13.9 | |
+| `wake` | 3 | 11.3 | 4.0 | 22,472 / 22,533 / 22,696 |
+| `linearity` | 20 | 9.2 | 0.6 | |
+| `powerdown` | 3 | 5.2 | 1.9 | 10,394 / 10,344 / 10,397 |
+| fault `preamp_finger_narrow` (`comparator_offset` at three corners) | 7 | 1.7 | 0.7 | |
+| `flow` | 1 | 1.7 | 1.7 | |
+| the four small configurations otherwise: extraction, DRC, benches and faults | | 4.2 | 0.7 | |
+| `cdacweights`, `comparator`, `comparator_offset`, `logic`, faults `c1_reversed` and `aen_with_den` | | 1.5 | 0.3 | |
 
 The history of CI's time, from 298 CPU minutes before the arrays were drawn to 425 with them
 (run of 07c59cd), then 168 to 171 after the fixture, tolerance and count changes of finding H1
@@ -251,11 +263,11 @@ The run of the results above measured the modes on transistors with the whole co
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| supply and reference current in power-down (`powerdown`), uA | 0.033 | 0.009 | 4.18 |
+| supply and reference current in power-down (`powerdown`), uA | 0.032 | 0.010 | 4.18 |
 | worst code error of the two conversions after power-down (`wake`), LSB | 0 | 0 | 0 |
-| power back to back, bias gated (`convert`), uW | 96.70 | 79.80 | 126.64 |
-| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.2 | 157.5 |
-| mean analog power at 8 kS/s, powered down between conversions (`powerdown`), uW | 1.08 | 0.86 | 9.20 |
+| power back to back, bias gated (`convert`), uW | 96.71 | 79.81 | 126.64 |
+| energy of a conversion from idle, above idle power (`powerdown`), pJ | 127.3 | 106.1 | 157.6 |
+| mean analog power at 8 kS/s, powered down between conversions (`powerdown`), uW | 1.07 | 0.86 | 9.20 |
 | logic power, back to back and idle with clk running (`flow`, typical Liberty), uW | 107, 86.4 | | |
 
 `powerdown` converts once from reset, with pd raised during the conversion, and averages each
@@ -517,12 +529,13 @@ the comparator and the drivers with Magic into `build/layout/` (the scripts shar
 (the four layout pictures in `doc/` are its output). `make pex` extracts the front end, the
 comparator and the drivers with `signoff extract`, each from its own small configuration, and
 merges each cell's parallel fingers into one device line with `scripts/merge_fingers.tcl`; the
-benches read those netlists, and the array's, a device a unit, as Magic writes it. `make test` runs the unit tests of the
-measurement scripts (tcltest), draws the layout and then runs `signoff run` on each configuration in
-`signoff/`, the front end's, the array's, the comparator's and the drivers' on one core each beside
-the macro's. It fails if any of them fails. `make crossings` and `make mismatch` run the
-configurations in `corners/`. CI leaves them out because they take 47 and 106 CPU minutes, and the
-note "Corner crossings and mismatch" records their figures.
+benches read those netlists, and the array's, a device a unit, as Magic writes it. `make test` runs
+the unit tests of the measurement scripts (tcltest), draws and extracts the layout and then runs
+`signoff run` on each configuration in `signoff/`, the front end's, the array's, the comparator's
+and the drivers' on one core each beside the macro's. It fails if any of them fails. `make
+crossings` and `make mismatch` run the configurations in `corners/`, on Magic's netlists, a device
+a finger. CI leaves them out because they take 47 and 106 CPU minutes, and the note "Corner
+crossings and mismatch" records their figures.
 
 The project needs `signoff`, the sign-off command installed on this kind of machine, besides
 ngspice 45, xschem, Verilator, Icarus Verilog, Magic, OpenROAD with OpenROAD-flow-scripts under

@@ -20,9 +20,11 @@ with estimated wire loads.
 
 ## The extracted core
 
-Both targets ran side by side on the sources of commit 843d8a9, started at 17:57 UTC on
-2026-12-25. The commits after it up to the CI run that the README quotes change no simulated
-netlist. `make crossings` took 20.6 minutes of wall time and 46.5 CPU minutes, verdict `SIGNOFF
+Both targets ran side by side on the sources now in commit 56ebdf8, started at 17:57 UTC on
+2026-12-25 (they were first committed as 843d8a9, which a restart of the machine lost before it
+entered the history). The commit after it merges the parallel fingers of the extracted netlists
+that CI's benches read; both targets here read Magic's own netlists, a device a finger, so it
+changes none of theirs. `make crossings` took 20.6 minutes of wall time and 46.5 CPU minutes, verdict `SIGNOFF
 FAIL` with three rows open and one pending row to remove (below). `make mismatch` took 35.5
 minutes and 106.0 CPU minutes, verdict `SIGNOFF PASS`. The cdac bench now takes 7 to 11 CPU
 minutes a corner with the drawn drivers and arrays, and the sampler about 20 a sample.
@@ -350,6 +352,35 @@ them moved it was not run apart. The offsets moved
 because the kit draws mismatch in the order of the devices, and the bias branch now has four
 devices ahead of the preamp and the latch. The preamp draws 48.27 uA at tt against 48.5 uA
 before, through the switch's on-resistance in series with the bias resistor.
+
+## Figures moved by the merged fingers
+
+The benches of CI read the extracted front end, drivers and comparator with each device's
+parallel fingers merged into one line (`make pex`), where they had read Magic's netlists, a
+device a finger. Every code and every row held. "Before" is the whole run of the drawn core on
+the sources now in commit 56ebdf8 (2026-12-25, 18:36 to 20:10 UTC) and "after" the CI run of
+23ab42c. Figures that did not move beyond their last printed digit (row offsets on nominal
+devices, weights, decision time, noise and lag terms, peak supply, power back to back at ff_hot)
+are left out.
+
+| figure | bench | tt, before / after | ss_cold, before / after | ff_hot, before / after |
+|---|---|---|---|---|
+| power back to back, uW | `convert` | 96.70 / 96.71 | 79.80 / 79.81 | 126.64 / 126.64 |
+| `bp<0>` against VINP as smpt falls, LSB | `convert` | 0.041 / 0.041 | 0.035 / 0.034 | 0.040 / 0.040 |
+| worst reference error at the compares, LSB | `convert` | 0.076 / 0.076 | 0.082 / 0.081 | 0.074 / 0.073 |
+| sampler SFDR, dB | `sampler` | 108.18 / 108.22 | 109.22 / 108.66 | 112.13 / 112.08 |
+| power in power-down, uW | `powerdown` | 0.057 / 0.055 | 0.012 / 0.014 | 7.94 / 7.94 |
+| energy of a conversion from idle, pJ | `powerdown` | 127.3 / 127.3 | 106.2 / 106.1 | 157.5 / 157.6 |
+| comparator offset over the 10 SNDR samples, mV | `sndr` | -1.71 to +4.50 / -2.98 to +1.83 | -1.71 to +4.56 / -2.80 to +1.69 | -1.87 to +4.52 / -3.29 to +2.02 |
+| worst SNDR, dB | `sndr` | 60.29 / 60.21 | 60.39 / 60.39 | 60.09 / 60.13 |
+| worst DNL and INL of 20 samples, LSB | `linearity` | 0.159, 0.141 / 0.149, 0.152 | | |
+
+The offsets moved because the kit draws one mismatch value a device line, in the order of the
+lines, so a merged line of N fingers draws one value with the spread of their mean where N lines
+drew N; the same seed gives other values, and the SNDR, DNL and INL of the worst samples move
+with them. The sampler's SFDR at ss_cold moved by 0.6 dB at 109 dB, 43 dB above its limit;
+the sampler reads the front end, whose fingers were merged too, and what in the merge moved it
+was not run apart. The other moves are in the last digit printed. The `convert` deck took 58,876 accepted points at tt before and 58,894 after.
 
 ## CPU time
 

@@ -100,19 +100,21 @@ eoc    ________________________________ ... ____----________________
 
 ## Performance
 
-Every figure below is from one CI run, `.ci/run` on a clean clone of commit 0c6aed7 on
-2026-12-25 from 18:36 to 20:10 UTC: `signoff run` of `signoff/apusar.toml`,
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 23ab42c on
+2026-12-25 from 22:08 to 22:52 UTC: `signoff run` of `signoff/apusar.toml`,
 `signoff/carray.toml`, `signoff/comparator.toml`, `signoff/drivers.toml` and
-`signoff/frontend.toml`, all five SIGNOFF PASS. The corners:
+`signoff/frontend.toml`, all five SIGNOFF PASS with the locked limits compared. The corners:
 
 - tt is 1.8 V and 27 C.
 - ss_cold is 1.7 V and -20 C with high resistance and capacitance.
 - ff_hot is 1.9 V and 85 C with low resistance and capacitance.
 
 "Extracted" is the whole core extracted from its layouts (capacitance only): the front end, both
-CDAC arrays, the drivers and the comparator, with the routes between them estimated. "Schematic"
-has no drawn block. "Model" is the real-number model with parameters that the same run measured
-on the extracted core at that corner and seed. A dash is a corner that the row does not name.
+CDAC arrays, the drivers and the comparator, with the routes between them estimated; the macro's
+benches read the front end, drivers and comparator with each device's parallel fingers merged into
+one line, and the arrays a device a unit. "Schematic" has no drawn block. "Model" is the
+real-number model with parameters that the same run measured on the extracted core at that corner
+and seed. A dash is a corner that the row does not name.
 
 | row | figure | limit | netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
@@ -121,9 +123,9 @@ on the extracted core at that corner and seed. A dash is a corner that the row d
 | ripple | worst code shift under 100 mVpp ripple | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_200mv (stretch) | the same under 200 mVpp | <= 1 LSB | extracted | 0 | 0 | 0 |
 | ripple_phase (project) | worst shift, supply edge 4 ns before c12, c13 or c14 | <= 1 LSB | extracted | 0 | 0 | 0 |
-| power | mean power from supply and reference pins, 1 MS/s back to back | <= 400 uW | extracted | 96.70 uW | - | - |
-| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.18 | 109.22 | 112.13 |
-| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.64 | 84.14 |
+| power | mean power from supply and reference pins, 1 MS/s back to back | <= 400 uW | extracted | 96.71 uW | - | - |
+| sampler_sfdr | sampler SFDR, -1 dBFS at 31/64 MHz, dB | >= 66 dB | extracted | 108.22 | 108.66 | 112.08 |
+| sampler_sfdr_ripple (project) | the same with 100 mVpp ripple at 83/64 MHz, dB | >= 66 dB | extracted | 80.83 | 76.65 | 84.13 |
 | cdac_weights (project) | DNL that the measured group charges imply | <= 0.3 LSB | extracted | 0.0586 | 0.0407 | 0.0682 |
 | comparator_decision | decision time at 0.98 mV, ns | <= 8 ns | extracted | - | 1.61 | - |
 | comparator_offset_drawn (project) | offset of the drawn comparator on nominal devices, mV | within +-0.5 mV | extracted | -0.088 | -0.068 | -0.127 |
@@ -131,11 +133,11 @@ on the extracted core at that corner and seed. A dash is a corner that the row d
 | array_dnl (array) | DNL that the group charges of one array imply | <= 0.3 LSB | extracted | 0.0419 | 0.0349 | 0.0509 |
 | comparator_decision (comparator) | the same on the comparator's own configuration, ns | <= 8 ns | extracted | - | 1.61 | - |
 | msb_settling (drivers) | differential error of the C9 step 25 ns after the decision | within +-0.25 LSB | extracted | - | 0.0046 | - |
-| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.159 | - | - |
-| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.141 | - | - |
+| dnl | worst DNL of 20 mismatch samples | <= 0.6 LSB | model | 0.149 | - | - |
+| inl | worst INL of 20 mismatch samples | <= 1 LSB | model | 0.152 | - | - |
 | missing_codes | missing codes, 20 mismatch samples | 0 | model | 0 | - | - |
-| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.29 | 60.39 | 60.09 |
-| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.29 | 60.39 | 60.09 |
+| sndr | worst SNDR of 10 mismatch samples, dB | >= 57 dB | model | 60.21 | 60.39 | 60.13 |
+| sndr_59db (stretch) | the same, dB | >= 59 dB | model | 60.21 | 60.39 | 60.13 |
 | model_agreement | worst code difference, model against transistors | <= 1 LSB | model and extracted | 0 | 0 | 0 |
 | logic_bench | self-checking bench failures | 0 | RTL, Icarus | 0 | | |
 | logic_reset | outputs X or Z after reset | 0 | RTL, Icarus | 0 | | |
@@ -143,15 +145,15 @@ on the extracted core at that corner and seed. A dash is a corner that the row d
 | logic_hold_slack | worst hold slack, 5 % derate, ns | >= 0 | routed, sky130hd | 0.077 | | |
 | logic_route | detailed routing violations | 0 | routed, sky130hd | 0 | | |
 | logic_power (stretch) | logic power at 16 MHz, back to back, uW | no limit | routed, sky130hd | 107 | | |
-| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.033 | - | - |
-| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.033 | 0.009 | 4.18 |
+| idle_current (project) | supply and reference current in power-down, uA | <= 1 uA | extracted | 0.032 | - | - |
+| idle_current_corners (stretch) | the same at every corner, uA | <= 1 uA | extracted | 0.032 | 0.010 | 4.18 |
 | wake_conversion (project) | worst code error of two conversions, each after 2.19 us of power-down | <= 1 LSB | extracted | 0 | 0 | 0 |
 | conversion_energy (stretch) | energy of a conversion from idle, above idle power, pJ | no limit | extracted | 127.3 | - | - |
-| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.08 | - | - |
+| power_8ks (stretch) | mean analog power at 8 kS/s with power-down between conversions, uW | no limit | extracted | 1.07 | - | - |
 
 The logic rows name no transistor corner. The flow times its own slow and fast Liberty corners, and
 its figures stand in the tt column. The five planted faults of the macro's configuration were caught
-in the same run: `c8_unit_in_c7` failed the DNL row (1.041 LSB (sample 5)), `c1_reversed` and
+in the same run: `c8_unit_in_c7` failed the DNL row (1.046 LSB, sample 20), `c1_reversed` and
 `aen_with_den` the logic bench (565 and 2258 errors), `aen_after_first_compare` the row
 `wake_conversion` (2 LSB at every corner), and `preamp_finger_narrow` the row
 `comparator_offset_drawn` (-1.77, -1.57 and -2.02 mV at tt, ss_cold and ff_hot). The front end's two
@@ -185,20 +187,21 @@ ngspice library of the same kit gives 1.4 %. For 20 samples, the expected worst 
 | 0.235 % (combined library) | 0.117 LSB | 0.075 LSB |
 | 1.4 % (older ngspice library) | 0.696 LSB | 0.444 LSB |
 
-The measured worst is 0.159 LSB with the whole core extracted (0.151 LSB with the drivers and
-comparator schematic in the CI run of c0c3e33, and 0.111 LSB on the schematic arrays in the CI
-run of 5faee27). Binary MSBs meet the 0.6 LSB limit with the combined library's
-figure, with margin, so the thermometer decoder and its 7 extra drivers a side are not needed.
-Under the older library's figure the binary array would sit near 0.7 LSB.
+The measured worst is 0.149 LSB with the whole core extracted (0.159 LSB in the first whole run of
+the drawn core, with every finger a device and so other mismatch draws, 0.151 LSB with the drivers
+and comparator schematic in the CI run of c0c3e33, and 0.111 LSB on the schematic arrays in the CI
+run of 5faee27). Binary MSBs meet the 0.6 LSB limit with the combined library's figure, with
+margin, so the thermometer decoder and its 7 extra drivers a side are not needed. Under the older
+library's figure the binary array would sit near 0.7 LSB.
 
 ![DNL and INL of the worst sample](plot_linearity.png)
 
 ## Dynamic performance
 
-The worst SNDR is 60.09 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
-noise is highest. The least at tt and ss_cold is 60.29 and 60.39 dB. Quantisation alone gives
-60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.1 to 0.9 dB
-over the 30 samples. The model run that the plot shows is sample 1 at ff_hot, 1024 coherent
+The worst SNDR is 60.13 dB, at ff_hot, where the low poly loads cut the preamp's gain and its
+noise is highest. The least at tt and ss_cold is 60.21 and 60.39 dB. Quantisation alone gives
+60.96 dB at -1 dBFS, so the noises, the switch's lag and the sample's weights cost 0.05 to 0.83 dB
+over the 30 samples. The model run that the plot shows is sample 7 at ff_hot, 1024 coherent
 conversions at 497/1024 MHz.
 
 ![Output spectrum at the worst SNDR](plot_spectrum.png)
@@ -230,13 +233,17 @@ and -0.127 mV at tt, ss_cold and ff_hot.
 | offset sigma, 20 mismatch samples, schematic | 1.511 mV (0.77 LSB) | 1.433 mV (0.73 LSB) | 1.660 mV (0.85 LSB) |
 
 The drawn figures come from the bench `comparator_offset` (bisection to 19.5 uV) on the extracted
-comparator in `make mismatch` on the sources of commit 843d8a9 (2026-12-25, 17:57 UTC), seeds 1
+comparator in `make mismatch` on the sources now in commit 56ebdf8 (2026-12-25, 17:57 UTC), seeds 1
 to 20, and the schematic sigma from the same bench on the schematic comparator on 2026-12-24.
-The CI run's SNDR samples, which measure each sample's offset on the same extracted comparator,
-found the same values for seeds 1 to 10. The drawn spread is 35 % wider. Each finger of the drawn
+The drawn spread is 35 % wider. Each finger of the drawn
 input pair is a device of its own with its own draw, which by the kit's area law gives the same
 spread as one four-finger device, and the sigma of 20 samples carries about 16 % of error of its
-own, so the difference is about two standard errors and is not traced further.
+own, so the difference is about two standard errors and is not traced further. The CI run's
+SNDR samples measure each sample's offset on the extracted comparator with its fingers merged,
+one draw a device line, so seeds 1 to 10 draw other values there: -2.98 to +1.83 mV at tt, a
+spread of 1.49, 1.41 and 1.63 mV and a mean of -1.12, -1.08 and -1.18 mV over the ten at tt,
+ss_cold and ff_hot. In the first whole run of the drawn core, with every finger a device, the
+same samples read the values of `make mismatch`.
 
 The same `make mismatch` converted the eight stepped inputs on transistors in three samples at
 tt (bench `convert_quiet`). Sample 1 read every code 1 or 2 LSB high, and samples 2 and 3 every
@@ -247,7 +254,7 @@ sixteen cycles; it is a later option and not built.
 
 ## Power
 
-Power from the supply and reference pins at tt, 27 C, 1 MS/s back to back is 96.70 uW on
+Power from the supply and reference pins at tt, 27 C, 1 MS/s back to back is 96.71 uW on
 transistors with the whole core extracted. The bias and preamp are off for c15, c0, c1 and c2 of
 each conversion, where no decision is made. With aen held high through back-to-back conversions
 the same quiet set drew 112.22 uW before the comparator and drivers were drawn (`signoff sim` of
@@ -264,12 +271,12 @@ gating saves about 21.7 uW, 19 %. By block, at tt:
 The logic is cosimulated in the transistor benches and draws no current there, so `power_uw`
 leaves it out. With it the macro draws about 204 uW back to back, within the 400 uW limit.
 
-In power-down the analog core draws only leakage. Its supply and reference pins carry 0.033 uA
-at tt, 0.009 uA at ss_cold and 4.18 uA at ff_hot (bench `powerdown`, 0.5 to 2.5 us after one
+In power-down the analog core draws only leakage. Its supply and reference pins carry 0.032 uA
+at tt, 0.010 uA at ss_cold and 4.18 uA at ff_hot (bench `powerdown`, 0.5 to 2.5 us after one
 conversion, currents at the chip side of each package pin). The budget of 1 uA holds at tt, the
 corner that it names. A conversion from idle or wake-up takes 127.3 pJ above the idle power at tt
-(106.2 and 157.5 pJ at ss_cold and ff_hot), so the core's mean power at 8 kS/s, with power-down
-between conversions, is 1.08 uW (0.86 and 9.20 uW). Back to back a conversion takes 96.7 pJ at
+(106.1 and 157.6 pJ at ss_cold and ff_hot), so the core's mean power at 8 kS/s, with power-down
+between conversions, is 1.07 uW (0.86 and 9.20 uW). Back to back a conversion takes 96.7 pJ at
 tt, since the bias is off for four of its cycles.
 
 The logic's idle power of 86.4 uW is its clock tree and the flops' clock pins, with clk

@@ -200,6 +200,14 @@ it. The aim of 30 minutes is met in two runs of three, so the margin is about th
 runs of one tree on this machine, and the modes and the drawn comparator and drivers will have
 to pay for their benches.
 
+They did. With the comparator and the drivers drawn, a whole run on the sources now in commit
+56ebdf8 took 93 minutes and 487 CPU minutes for `make test`, every finger a device of its own in
+the extracted netlists. With the fingers merged (see "Drivers layout"), the CI run of 23ab42c
+took 44 minutes and 259 CPU minutes with every code and row held: within the 49 minutes allowed
+for the drawn core, not the 30-minute aim, which stays in the pending list. What is left is the
+conversion and sampler decks, about 15 minutes each under the full load, and the faults'
+serial reruns, 10 minutes at the end of the run.
+
 ## Front end
 
 - **Transmission-gate topsw lost about 3 % of the sample under ripple.** With 6 um gates at
@@ -364,17 +372,21 @@ to pay for their benches.
   device of its own in the extracted netlist, so the drivers hold 644 devices against 384 in the
   schematic and the comparator 93 against 48, and the extraction adds 3,793 capacitors against
   1,097. The quiet conversions at tt take the same points (27,664 against 28,389 accepted) and
-  1.87 times the CPU (439 against 235 s, both run side by side on commits 843d8a9 and d5ea19e).
-  Fix: `make pex` merges the fingers of each extracted cell that share model, size, gate, bulk
-  and drain-source pair into one device line with `mult` and `m`, by `scripts/merge_fingers.tcl`,
-  and the benches read that netlist; the extracted capacitors stay as Magic wrote them. The
-  drivers go from 644 to 384 device lines, the comparator from 93 to 67 and the front end from
-  136 to 81; the array keeps a device a unit, so that every unit draws its own mismatch.
-  `convert_quiet` at tt on the idle machine (`signoff sim`, one run at a time) read the same
-  eight codes from both netlists and took 170 s of CPU on the merged one against 318 s, with
+  1.87 times the CPU (439 against 235 s, both run side by side on the sources now in commit
+  56ebdf8 and on d5ea19e). Fix: `make pex` merges the fingers of each extracted cell that share
+  model, size, gate, bulk and drain-source pair into one device line with `mult` and `m`, by
+  `scripts/merge_fingers.tcl`, and the benches read that netlist; the extracted capacitors stay as
+  Magic wrote them. The drivers go from 644 to 384 device lines, the comparator from 93 to 67 and
+  the front end from 136 to 81; the array keeps a device a unit, so that every unit draws its own
+  mismatch. `convert_quiet` at tt on the idle machine (`signoff sim`, one run at a time) read the
+  same eight codes from both netlists and took 170 s of CPU on the merged one against 318 s, with
   27,652 accepted points against 27,664; power read 96.707 against 96.703 uW and the reference
-  error 0.0763 against 0.0760 LSB. The sign-off still checks the merged netlist against the
-  schematic before every bench: a gate swapped in it by hand stopped the bench unmeasured.
+  error 0.0763 against 0.0760 LSB. The kit's mismatch divides each device's threshold spread by
+  the square root of l, w and mult, so a merged line of N fingers draws the spread of their mean,
+  as N lines would; it draws one value where they drew N, so a seed gives other offsets than on
+  Magic's netlist, and `make mismatch` keeps Magic's netlist. The sign-off still checks the merged
+  netlist against the schematic before every bench: a gate swapped in it by hand stopped the bench
+  unmeasured.
 
 ## Corners and mismatch
 
