@@ -8,13 +8,23 @@
 # diffusion areas and perimeters are averaged with drain and source taken in one order, so that
 # each net keeps its total junction.
 
-proc parameter_value {words name} {
-    foreach word $words {
-        if {[string match -nocase "$name=*" $word]} {
-            return [string range $word [string length $name]+1 end]
+# A finger's parameters as a dict. Any other parameter (m, mult, nf) would be lost in the merge,
+# so it is an error, as is a missing one.
+proc finger_parameters {words} {
+    set names {ad as pd ps w l}
+    set parameters [dict create]
+    foreach word [lrange $words 6 end] {
+        if {![regexp {^([^=]+)=(.*)$} $word -> name value] || [string tolower $name] ni $names} {
+            error "a parameter that is not read, '$word', in '$words'"
+        }
+        dict set parameters [string tolower $name] $value
+    }
+    foreach name $names {
+        if {![dict exists $parameters $name]} {
+            error "no $name= in '$words'"
         }
     }
-    error "no $name= in '$words'"
+    return $parameters
 }
 
 proc is_transistor {model} {
@@ -46,14 +56,12 @@ foreach line $lines {
     }
     incr transistors
     lassign $words name drain gate source bulk model
-    set ad [parameter_value $words ad]
-    set as [parameter_value $words as]
-    set pd [parameter_value $words pd]
-    set ps [parameter_value $words ps]
+    set parameters [finger_parameters $words]
+    dict with parameters {}
     if {[string compare $drain $source] > 0} {
         lassign [list $source $drain $as $ad $ps $pd] drain source ad as pd ps
     }
-    set key [list $model [parameter_value $words w] [parameter_value $words l] $gate $bulk $drain $source]
+    set key [list $model $w $l $gate $bulk $drain $source]
     if {![dict exists $groups $key]} {
         lappend order $key
         dict set groups $key [list $name 0 0.0 0.0 0.0 0.0]

@@ -55,4 +55,8 @@ test merge-7 {a finger without its drain area is an error} -body {
     merge_error merge_fingers_no_area
 } -match glob -result {*no ad= in*}
 
+test merge-8 {a finger with a parameter that the merge does not read is an error, not a multiplier dropped} -body {
+    merge_error merge_fingers_multiplied
+} -match glob -result {*a parameter that is not read, 'm=2'*}
+
 cleanupTests
