@@ -62,9 +62,9 @@ build/layout/%.gds: layout/%.tcl layout/geometry.tcl layout/devices.tcl
 # EXTRACTED NETLISTS OF THE MACRO
 # Magic gives every finger of a drawn transistor as a device of its own. With capacitance-only
 # extraction nothing lies between the fingers of one transistor, so the macro's benches take
-# them merged into one device with m and mult set to their count (scripts/merge_fingers.tcl): the same
-# circuit in half the simulation time. signoff matches each merged netlist to its schematic
-# before a run. The cell's own configuration extracts it, as the macro's names these files.
+# them merged into one device with m and mult set to their count (scripts/merge_fingers.tcl):
+# the same circuit in half the simulation time. signoff matches each merged netlist to its
+# schematic before a run. The cell's own configuration extracts it, as the macro's names these files.
 PEX_CELLS := frontend drivers comparator
 
 pex: $(PEX_CELLS:%=build/pex/%.spice)
