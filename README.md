@@ -171,7 +171,12 @@ drawn core, with each finger a device, and 1607 s and 10127 s in the run of c0c3
 comparator and the drivers were drawn. The README's `make` ran in a fresh clone beside it,
 passed, printed the eight codes and took 375 s of CPU. That is within the 49 minutes allowed with
 the whole core extracted and misses the 30-minute aim, which stands in the pending list. The
-whole run stays within CI's hard limit of 120 minutes.
+whole run stays within CI's hard limit of 120 minutes. A second whole CI run, of commit 6943116
+(2026-12-25, 22:58 to 23:35 UTC), whose changes since 23ab42c are documents and a finger-merge
+script that writes the same three netlists byte for byte, read the same row figures, the same
+codes and the same point counts, all five configurations SIGNOFF PASS: `make test` took 2156 s
+(36 minutes) and 13231 s (220 CPU minutes), and the fresh clone's `make` 314 s of CPU. The two
+runs show the spread of one tree on this machine, 36 and 44 minutes, and neither meets the aim.
 
 What merged fingers bought: every finger of the drawn drivers and comparator was a device of its
 own in Magic's netlists, 644 lines against 384 in the drivers' schematic and 93 against 48 in the
