@@ -365,3 +365,9 @@ before the layouts are schematic.
      - Accepted.
      - Row ``array_dnl`` in the last whole CI run: 0.0419, 0.0349 and 0.0509 LSB at tt, ss_cold
        and ff_hot, extracted, and the top plate carries 114.08 fF to VSS.
+   * - I1
+     - References up before VDD forward-bias the drivers' PMOS wells and feed the supply rail,
+       pulling the references down.
+     - minor
+     - The datasheet and README require VDD up first or together.
+     - No bench covers it. That order fails.

@@ -9,10 +9,13 @@ preamplifier drives a StrongARM latch, and synchronous SAR logic runs sixteen cy
 clock a conversion: four to track, ten decisions and two spare.
 
 Full scale is 2 Vpp differential around VCM = 0.9 V (1 LSB = 1.953 mV), with VREFP = 1.4 V and
-VREFN = 0.4 V from outside. The supply is 1.7 to 1.9 V and the temperature -20 to 85 C. There is no
-trim. The logic converts on demand: conversions run back to back while `start` is high, the
-analog core's bias is off in the cycles that make no decision, and `pd` powers the core down
-while idle.
+VREFN = 0.4 V from outside. VDD must come up before or together with VREFP, VREFN and VCM. While
+VDD is down, VREFP and VCM forward-bias the source-to-well junctions of the drivers' PMOS devices
+and feed the supply rail through them, so a board that brings its references up first back-powers
+the die and fails. Conversions are valid once the references have settled at their pins. The supply
+is 1.7 to 1.9 V and the temperature -20 to 85 C. There is no trim. The logic converts on demand:
+conversions run back to back while `start` is high, the analog core's bias is off in the cycles
+that make no decision, and `pd` powers the core down while idle.
 
 ```
  VINP ──[bootsw P, 17 segments]──► bpp<16:0> ─┐  carray P ── vtp ──┐

@@ -317,6 +317,13 @@ switches the resistor's supply end through a PMOS and clamps the tail's gate to 
 NMOS while low, so the branch restarts from zero each time aen rises and settles within the two
 cycles before the first compare.
 
+VDD must come up before or together with VREFP, VREFN and VCM. The drivers' PMOS devices that
+switch VREFP and VCM onto the bottom plates have their n-wells on VDD. While VDD is down, those
+source-to-well junctions are forward-biased and the references feed the supply rail through them.
+Bringing the references up first therefore fails, because it back-powers the die and pulls the
+references down at their pins. Conversions are valid once the references have settled at their
+pins.
+
 ## Plots
 
 `make plots` draws the four curves from the benches' own outputs of a `signoff run` of the
